@@ -1,0 +1,32 @@
+niala-mdac cgd: feedback capacitance left at the amplifier's inputs (review F1)
+* Each input's gate-drain capacitance to the output it drives acts as
+* feedback capacitance in parallel with Cf; the neutralising replicas put an
+* equal capacitance to the opposite output. With the inputs held at vbn and
+* the outputs driven differentially at 1 MHz about their own common mode,
+* the input's capacitive current gives what is left:
+*   C = (Cgd - Cn) per side = 2*Im(i)/(2*pi*f) for a 1 V differential drive.
+* cfb_ff: Cgd - Cn in fF (positive lowers the interstage gain);
+* cfb_pct: the same as a share of Cf = 250 fF (budget 0.1 %).
+* Middle trim code (the trim does not touch these devices).
+.include cells/mdac_stage.spice
+Vdd vdd 0 {vdd}
+Ib vdd ibias 20u
+XB ibias vbn vcn vcm vdd 0 bias
+Vxp vxp vbn 0
+Vxn vxn vbn 0
+XA vxp vxn voutn voutp vcn 0 0 0 t3 vdd 0 ppfamp
+Vt3 t3 0 {vdd}
+* the outputs are driven +-0.5 V ac about a floating node, so their common
+* mode stays where the amplifier puts it
+Vop voutp ocm 0 ac 0.5
+Von voutn ocm 0 ac -0.5
+.control
+op
+ac lin 1 1Meg 1Meg
+let cfb = 2*imag(i(vxp))/(2*pi*1e6)
+let cfb_ff = real(cfb)*1e15
+let cfb_pct = cfb_ff/250*100
+echo "cfb_ff = $&cfb_ff"
+echo "cfb_pct = $&cfb_pct"
+.endc
+.end

@@ -1,0 +1,109 @@
+"""job: the whole stage doing its job (a command bench, through signoff).
+
+First the foreground trim at this corner and sample (trim/procedure.py),
+then one transient of the two-stage bench at the chosen code with these
+input levels, each converted once:
+  16 levels evenly over -0.375 .. +0.375 V;
+  the thresholds -0.1 and +0.1 V, and each +-1 mV (review F7);
+  +-0.4 V, the ends of the input range, with p2 held 20 ns longer, so that
+  the residue (+-0.4 V, from the output short: a 0.4 V differential step)
+  can be compared with its long-hold value (review case on the settling
+  step).
+Each level's code D (the held stage code dh, dl) and residue at the end of
+p2 rebuild the input as (vres + D*Vref)/2, as the back end would with an
+ideal gain of 2; its error in LSB of 8 bits (0.8 V / 256) is the job row.
+
+Prints: recon_err_lsb (worst level), t_settle_ns (worst of the two +-0.4 V
+steps: from p2's rise until the residue stays within 1 mV, 0.25 % of
+0.4 V, of its value at the end of the hold), code, and, as information,
+the level with the worst error. The per-level table goes to job_table.csv
+in the run folder. Exit status non-zero when a simulation or the trim
+fails.
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+import numpy as np  # noqa: E402
+
+from trim import bench, procedure  # noqa: E402
+from trim.select import TrimError  # noqa: E402
+
+LSB = 0.8 / 256
+SETTLE_V = 1e-3
+HOLD = 20e-9
+
+
+def levels():
+    lv = [round(x, 6) for x in np.linspace(-0.375, 0.375, 16)]
+    lv += [-0.1, 0.1, -0.101, -0.099, 0.099, 0.101]
+    # interleave so that successive residues differ widely
+    lv = sorted(lv, key=lambda v: (round(abs(v) * 1000) % 7, v))
+    return lv
+
+
+def settle_time(w, conv):
+    """From p2's rise (v(xdut.p2) crossing vdd/2) to the last time the
+    residue is more than SETTLE_V from its value at the end of the hold."""
+    t_end = conv.p2_start + (bench.T_CYCLE - bench.T_P1) + conv.hold - 0.2e-9
+    final = w.vres(t_end)
+    half = 0.5 * float(w.v["clk"].max())
+    m = (w.t > conv.p2_start - 1e-9) & (w.t < t_end)
+    t, p2 = w.t[m], w.v["xdut.p2"][m]
+    rise = np.where((p2[:-1] < half) & (p2[1:] >= half))[0]
+    if len(rise) != 1:
+        raise bench.BenchError("job: p2 does not rise once in the held conversion")
+    i = rise[0]
+    t_rise = t[i] + (half - p2[i]) / (p2[i + 1] - p2[i]) * (t[i + 1] - t[i])
+    err = np.abs(w.v["voutp"][m] - w.v["voutn"][m] - final)
+    late = np.where((t > t_rise) & (err > SETTLE_V))[0]
+    if len(late) == 0:
+        return 0.0, final
+    k = late[-1]
+    if k + 1 >= len(t):
+        raise bench.BenchError("job: the residue never settles within the hold")
+    # interpolate the crossing of SETTLE_V after the last sample outside it
+    t_cross = t[k] + (err[k] - SETTLE_V) / (err[k] - err[k + 1]) * (t[k + 1] - t[k])
+    return t_cross - t_rise, final
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set: run through signoff")
+    code, _, _ = procedure.run(os.path.join(folder, "trim"),
+                               log=lambda m: print(m, file=sys.stderr))
+    convs = [bench.Conversion(v) for v in levels()]
+    steps = [bench.Conversion(0.4, hold=HOLD), bench.Conversion(-0.4, hold=HOLD)]
+    sched = bench.Schedule(convs[:8] + [steps[0]] + convs[8:16] + [steps[1]] + convs[16:])
+    w, _ = bench.simulate(sched, code, os.path.join(folder, "job"), "job")
+    rows, worst = [], (0.0, None)
+    for c in sched.conversions:
+        t_read = c.p2_start + (bench.T_CYCLE - bench.T_P1)
+        vres = w.vres(t_read)
+        d = w.decision(t_read - 1e-9)
+        rebuilt = (vres + d * bench.VREF) / 2
+        err = (rebuilt - c.vin) / LSB
+        rows.append((c.vin, d, vres, rebuilt, err))
+        if abs(err) > abs(worst[0]):
+            worst = (err, c.vin)
+    ts = [settle_time(w, c)[0] for c in steps]
+    with open(os.path.join(folder, "job_table.csv"), "w") as f:
+        f.write("vin,d,vres,rebuilt,err_lsb\n")
+        for r in rows:
+            f.write(",".join(f"{x:.6f}" if isinstance(x, float) else str(x) for x in r) + "\n")
+    print(f"recon_err_lsb = {max(abs(r[4]) for r in rows):.4f}")
+    print(f"t_settle_ns = {max(ts) * 1e9:.3f}")
+    print(f"code = {code}")
+    print(f"worst_level_mv = {worst[1] * 1e3:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (bench.BenchError, TrimError) as e:
+        print(f"job bench failed: {e}", file=sys.stderr)
+        sys.exit(2)

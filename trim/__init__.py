@@ -1,0 +1,1 @@
+"""Foreground trim procedure of the niala-mdac residue amplifier."""

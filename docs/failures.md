@@ -1,0 +1,136 @@
+# Design failures
+
+Each design failure met while building niala-mdac: what failed, its cause,
+its fix. Figures come from the scratch simulations of the session that met
+them unless a bench is named; the benches named are in benches/ and run
+through `signoff sim signoff/mdac.toml BENCH --corner CORNER`.
+
+## Amplifier (ppfamp)
+
+1. **Cascoded input pair has no headroom.** At 1.08 V with +-0.3 V a side,
+   input device, cascode and PMOS load each need Vdsat plus 0.1 V: about
+   1.2 V. *Cause:* the supply. *Fix:* no cascode; review F1 is met by
+   neutralising replicas (XMN1, XMN2), and the 25:1 ratio the architecture
+   wanted before cancellation is not reached (gm/gds of sg13_lv is 20 to 35
+   at the lengths that keep Cgg small): the drift of the cancellation point is
+   held instead by the divider's own drift (next item).
+2. **Cancellation point drifting over corners with a 60 kohm divider.**
+   k* = (gdsn + gdsp + g_div)/gmp spanned 0.061 to 0.080 over the five
+   corners (10 steps of the allowed size). *Cause:* gmp rises about 15 % from
+   hot to cold and from slow to fast while the output conductances do not.
+   *Fix:* a lower divider (30 kohm): rsil's corners and its +3100 ppm/K move
+   g_div the same way as gmp, so k* stays within 0.077 to 0.085 (4 steps).
+3. **Trim by series segments shorted by NMOS switches: steps not binary.**
+   At slow_cold bit 3 moved g_res less than bits 0 to 2 together (g_res rose
+   from code 7 to 8). *Cause:* the switches sit at the tap level (0.45 V):
+   with body effect their on-resistance was comparable to the 55 to 440 ohm
+   segments and varied with corner and width. *Fix:* the trim shunts the
+   middle arm with rppd branches of 159 kohm and copies (a gate's
+   on-resistance is a few % of its branch), gates on 1 to 8 um widths.
+4. **Tap selection through a switch tree in the PMOS gate path: the
+   positive feedback 20 ns late.** The output showed 6 pF of apparent
+   capacitance and a unity-gain frequency of 91 MHz. *Cause:* four NMOS in
+   series (about 15 kohm each with body effect) before a 150 fF gate.
+   *Fix:* gates on fixed taps; the trim moved to the middle arm (item 3).
+5. **Uncompensated divider: a slow settling tail.** The tap's share of the
+   swing fell from 0.085 at DC to 0.019 at 1 GHz; the residue settled in
+   9.2 ns at slow_hot. *Cause:* about 450 fF at each tap: the PMOS gate and
+   rsil's own area capacitance (1940 um2 at w = 1 um). *Fix:* the arms at
+   w = 0.5 um and 65 fF across each outer arm, none across the middle: the
+   share stays within 5 % to 1 GHz, and 5.7 ns at slow_hot with ideal
+   sampling switches (review F3).
+6. **Output common mode outside 0.45 to 0.75 V at the fast corners** (0.97 V
+   at fast_hot with a fixed tap sink). *Cause:* the PMOS loads act as diodes
+   for the common mode, so vcm = vdd - Vsg + lift, and vdd moves 0.24 V.
+   *Fix:* besides the sink, a long PMOS from vdd to each tap gated by the
+   ground-referred vcn: its current grows with vdd, and the net tap current
+   reverses at 1.32 V (review F4).
+7. **Over-neutralised input capacitance.** With replicas of half the pair's
+   width, Cgd - Cn was -0.6 fF and the gain at a high a0 read 2.009.
+   *Cause:* two overlap capacitances plus fringe of the replica exceed the
+   saturated device's Cgd. *Fix:* 15.4 um; bench cgd: within 0.07 fF at every
+   corner.
+8. **Gain compression at slow_hot.** The a0 chord over a 0.4 V residue fell
+   to about 215. *Cause:* output common mode 0.59 V: the PMOS load at the
+   top of the swing came within 0.1 V of triode. *Fix:* a smaller tap sink
+   (1.4/2 um), output common mode 0.58 V at slow_hot.
+
+## Switches and common mode (mdac_sw, bias)
+
+9. **Transmission gates dead at mid-rail at slow_cold.** At 0.53 V, 1.08 V,
+   -40 C a 4/8 um gate measured 15 kohm: the top plates were not reset and
+   the outputs not shorted within p1; the gain read 1.69. *Cause:* both
+   devices within 0.1 V of threshold (with body effect) at mid-rail. *Fix:*
+   bootstrapped switches (bootsw) on every mid-rail net: top-plate reset,
+   output short, Cf to output, vcm reference and vcm sample.
+10. **Common-mode replica off by up to 134 mV** (fast_cold). *Cause:* the
+    replica's tap currents are the small difference of two narrow devices,
+    and its 272 kohm arm had to be rhigh (rsil would take 39000 squares).
+    *Fix:* vcm is sampled from the amplifier's own shorted outputs in every
+    p1 onto the hold capacitor in the bias block.
+11. **Bootstrapped switch pulled its input down at turn-off.** In the stage
+    the vcm hold capacitor dropped 70 mV and vbn about 50 mV at each
+    turn-off. *Cause:* the bootstrap capacitor's bottom plate was grounded
+    while the boosted gate still held the input follower and the main switch
+    on. *Fix:* see the bootsw notes below.
+
+## Sub-ADC (sacomp, refladder)
+
+12. **PMOS input pair dead at vcm 0.75 V at slow_cold** (2 nA/um with 0.33 V
+    of gate drive). *Fix:* NMOS inputs.
+13. **NMOS inputs at L = 0.13 um starved at vcm 0.45 V, slow_cold**
+    (0.16 uA/um). *Cause:* reverse short-channel effect raises the threshold.
+    *Fix:* L = 0.5 um (3.9 uA/um).
+14. **The kickback-reducing variant of the thesis stalls** ("Design of a low
+    power pipeline ADC with a partial positive feedback amplifier",
+    chapter 5, sub-ADC comparator): with the input drains cut off while the
+    clock is low, the latch nodes dump their charge into the discharged
+    drains at the strobe; 1 to 2 ns at 1 mV and wrong decisions. *Fix:* a
+    conventional StrongARM, reset switches on the latch nodes only.
+15. **Double-tail comparator: offset sigma 39 mV.** *Cause:* the first stage
+    collapses in about 20 ps at vcm >= 0.6 V and gives no gain ahead of the
+    second stage's mismatch. *Fix:* dropped.
+16. **Ladder taps kicked by the strobe:** trip point moved -48 mV at typ.
+    *Cause:* with weak-inversion pairs a common-mode difference between
+    threshold and input shifts the trip by about twice that difference.
+    *Fix:* 1 pF from each tap to vss (shift now -0.8 to -4 mV).
+17. **A feedback NMOS meant to speed regeneration latched permanently**
+    (30 uA). *Fix:* removed.
+18. **Decision at 1 mV overdrive 0.785 ns at slow_cold against a 0.5 ns
+    budget** (bench sacomp_speed). *Cause:* NMOS and PMOS thresholds add up to
+    about vdd; the latch regenerates slowly near mid-rail. Not fixed: the
+    decode waits for the decision (review F7), so a late decision delays the
+    reference; the settling figure includes it.
+
+## Bootstrapped switch (bootsw) and clocks (clkgen)
+
+19. **Discharge cascode over-stressed (1.57 V drain-source at typ).**
+    *Cause:* gate discharged while still boosted. *Fix:* bottom plate pulled
+    down first (which led to item 11).
+20. **Bootstrap charge lost at turn-off** (11.7 uA, 11 mV hold error).
+    *Fix:* pull-up on the top switch's gate right after the bottom plate falls.
+21. **Bottom plate below vss (-0.33 V) at the on edge.** *Fix:* a NAND of the
+    clock and a delayed copy keeps it grounded two gate delays longer.
+22. **Internal nodes 0.2 to 0.3 V beyond the rails.** *Cause:* long delay
+    devices coupling the clock edge. *Fix:* an always-on PMOS as resistor and
+    a separate inverter delay chain.
+23. **Ron flatness 16 % at slow_cold against 10 %.** *Cause:* with vgs <= vdd
+    and the bulk at vss the NMOS alone climbs 11 % from 0.25 to 0.55 V.
+    Partly fixed (helper PMOS); the effect on the sample is a 4.5 ps delay
+    change (under 0.05 LSB at 25 MHz). Budget open.
+24. **clkgen: 150 ps edge on p1.** *Fix:* a NAND with separate pre-drivers.
+25. **clkgen draws 58 to 76 uA against 40.** *Cause:* 590 fF of phase load
+    at 50 MHz takes 35 uA alone. Budget moved in the power split.
+26. **clkgen's early-phase lead 0.49 to 0.50 ns at the slow corners against
+    0.2 to 0.4.** *Cause:* gate delays spread 2.3 to 2.5 times across corners.
+    Budget open.
+
+## Benches and tools
+
+27. **No operating point for the whole stage** (ngspice gmin and source
+    stepping fail; nan). *Cause:* bootstrapped and latching nodes have no
+    unique DC solution. *Fix:* the supplies ramp from zero and the transient
+    starts from rest (uic); two conversions of warm-up.
+28. **Noise figure read as the square root of an rms value.** *Cause:*
+    ngspice's onoise_total is already volts rms. *Fix:* bench noise uses it
+    as is (checked on an RC: sqrt(kT/C) = 64 uV at 1 pF).
