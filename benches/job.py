@@ -78,7 +78,8 @@ def main():
     convs = [bench.Conversion(v) for v in levels()]
     steps = [bench.Conversion(0.4, hold=HOLD), bench.Conversion(-0.4, hold=HOLD)]
     sched = bench.Schedule(convs[:8] + [steps[0]] + convs[8:16] + [steps[1]] + convs[16:])
-    w, _ = bench.simulate(sched, code, os.path.join(folder, "job"), "job")
+    w, _ = bench.simulate(sched, code, os.path.join(folder, "job"), "job",
+                          step=bench.STEP_FINE)
     rows, worst = [], (0.0, None)
     for c in sched.conversions:
         t_read = c.p2_start + (bench.T_CYCLE - bench.T_P1)

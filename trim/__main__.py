@@ -59,20 +59,22 @@ def main():
     procedure.write_table(os.path.join(folder, "trim_table.csv"), results)
     r = results[code]
     g = gain(r.measurement())
+    k = procedure.latch_run(code, folder)
     if procedure.MID_CODE in results:
         mid = results[procedure.MID_CODE]
     else:
         mid = procedure.measure(procedure.MID_CODE, folder)
     g_mid = gain(mid.measurement())
-    pm, fu, t_dc, ocm_ac = loopgain.phase_margin(code, r.vxp_dc, r.vxn_dc,
-                                                 r.vcm_dc, folder, r.ocm_dc)
+    pm, fu, t_dc, ocm_ac = loopgain.phase_margin(code, k.vxp_dc, k.vxn_dc,
+                                                 k.vcm_dc, k.boosted, folder,
+                                                 k.ocm_dc)
     print(f"code = {code}")
     print(f"gain = {g:.6f}")
     print(f"gain_ok = {int(lo <= g <= hi)}")
     print(f"gain_mid = {g_mid:.6f}")
     print(f"a0 = {r.a0:.2f}")
     print(f"pm_deg = {pm:.2f}")
-    print(f"latch = {r.latch}")
+    print(f"latch = {k.latch}")
     print(f"f_unity_mhz = {fu / 1e6:.1f}")
     print(f"codes_stepped = {len(records)}")
     return 0

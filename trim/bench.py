@@ -49,6 +49,7 @@ class Conversion:
     vin: float              # differential input, V
     hold: float = 0.0       # extra p2 time, s (clock held low)
     kick: bool = False      # full-scale differential kick during the hold
+    kick_at: float = 5e-9   # kick this long after the normal end of p2
     start: float = 0.0      # set by Schedule: start of p1
     p2_start: float = 0.0   # set by Schedule: clock fall
 
@@ -69,7 +70,7 @@ class Schedule:
             c.p2_start = t + T_P1
             self.edges += [(t, 1), (t + T_P1, 0)]
             t += T_CYCLE + c.hold
-        self.t_end = t
+        self.t_end = t + 1e-9     # a tail past the last reading
 
     def pwl_clock(self, inverted=False):
         """Clock as PWL: 50 ps edges at the listed times."""
@@ -95,13 +96,13 @@ class Schedule:
         return " ".join(f"{t * 1e9:.4f}n {v:.6f}" for t, v in pts)
 
     def pwl_kick(self):
-        """A 1 ns, 0.4 mA differential current pulse 15 ns into each kicked
-        hold: about 0.5 V across the outputs' capacitance, more than the
-        residue range, so a latching loop would run away from it."""
+        """A 1 ns, 0.4 mA differential current pulse kick_at after the normal
+        end of each kicked p2: it moves the residue by about 0.4 V, beyond
+        the residue range, so a latching loop would run away from it."""
         pts = [(0.0, 0.0)]
         for c in self.conversions:
             if c.kick:
-                t0 = c.p2_start + 15e-9
+                t0 = c.p2_start + (T_CYCLE - T_P1) + c.kick_at
                 pts += [(t0, 0.0), (t0 + 0.1e-9, 0.4e-3),
                         (t0 + 1.0e-9, 0.4e-3), (t0 + 1.1e-9, 0.0)]
         pts.append((self.t_end, 0.0))
@@ -112,8 +113,16 @@ def trim_bits(code):
     return [(code >> i) & 1 for i in range(4)]
 
 
+# Time step of the transients. The trim reads settled levels: 0.25 ns and
+# trtol = 10 read code 8 at typ within 2 uV of 0.1 ns and the default trtol
+# (residue and top plates), in 0.73 of the time. The job bench resolves
+# settling and keeps 0.1 ns.
+STEP_TRIM = "0.25n"
+STEP_FINE = "0.1n"
+
+
 def deck(schedule, code, header, netlist, title="niala-mdac two-stage bench",
-         extra_save=()):
+         extra_save=(), step=STEP_TRIM):
     """The deck text for one transient at one trim code."""
     b = trim_bits(code)
     save = " ".join(f"v({n})" for n in list(SAVED) + list(extra_save))
@@ -150,7 +159,8 @@ Clop lop 0 0.6p
 Clon lon 0 0.6p
 * differential kick for the latch check (zero outside kicked holds)
 Ik voutn voutp PWL({schedule.pwl_kick()})
-.tran 0.1n {schedule.t_end * 1e9:.3f}n uic
+{".option trtol=10" if step == STEP_TRIM else ""}
+.tran {step} {schedule.t_end * 1e9:.3f}n uic
 .control
 save {save} i(vdd)
 run
@@ -216,13 +226,13 @@ class Wave:
         return int(dh) + int(dl) - 1
 
 
-def simulate(schedule, code, folder, name, extra_save=()):
+def simulate(schedule, code, folder, name, extra_save=(), step=STEP_TRIM):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set: "
                          "run through signoff (signoff sim ... or signoff run)")
-    text = deck(schedule, code, header, netlist, extra_save=extra_save)
+    text = deck(schedule, code, header, netlist, extra_save=extra_save, step=step)
     log = run_ngspice(text, folder, name)
     names = list(SAVED) + list(extra_save)
     w = Wave(os.path.join(folder, "wave.txt"), [f"v({n})" for n in names] + ["i(vdd)"])

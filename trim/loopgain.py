@@ -5,7 +5,9 @@ capacitors and the switches (mdac_sw with p2 closed, D = +1) with the bias,
 and the load stage in its sampling phase. In p2 the top plates have no DC
 path, so each is held at its level from the trim transient (after the hold
 at vin = 0.20 V, residue near zero) through a 1 MH inductor; vcm's hold
-node likewise (review F6). The operating point is compared with the
+node likewise (review F6). The boosted gates of the closed bootstrapped switches have no
+DC solution either (the bootstrap capacitor is open at DC): each is held at
+its transient level the same way. The operating point is compared with the
 transient's: the output common mode within 2 % of the transient's
 (a check on the branch currents through the loads).
 
@@ -24,8 +26,15 @@ from . import bench
 HOLD_L = "1Meg"      # henry
 
 
-def deck(code, vxp, vxn, vcm, header, netlist):
+def deck(code, vxp, vxn, vcm, boosted, header, netlist):
     b = bench.trim_bits(code)
+    holds = []
+    for k, (node, v) in enumerate(sorted(boosted.items())):
+        # the stage under test is built from its cells here (XS for its
+        # mdac_sw); the load keeps its instance name
+        n = node.replace("xdut.xsw.", "xs.")
+        holds.append(f"Lg{k} {n} hg{k} {HOLD_L}\nVg{k} hg{k} 0 {v}")
+    holds = "\n".join(holds)
     return f"""niala-mdac p2 loop gain
 .include {header}
 .include {netlist}
@@ -68,6 +77,8 @@ Lxp vxp vxph {HOLD_L}
 Vxph vxph 0 {vxp}
 Lxn vxn vxnh {HOLD_L}
 Vxnh vxnh 0 {vxn}
+* boosted gates of the closed bootstrapped switches, at their transient levels
+{holds}
 * loop break at the gates: series voltage and shunt current injections
 Vzp gp vxp 0 ac 0
 Vzn gn vxn 0 ac 0
@@ -98,13 +109,14 @@ wrdata lg_i.txt real(i(vzp)-i(vzn)) imag(i(vzp)-i(vzn))
 """
 
 
-def phase_margin(code, vxp, vxn, vcm, folder, ocm_tran):
+def phase_margin(code, vxp, vxn, vcm, boosted, folder, ocm_tran):
     """Return (pm_deg, f_unity_hz, t_dc, ocm_ac)."""
     import numpy as np
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     sub = os.path.join(folder, "loopgain")
-    log = bench.run_ngspice(deck(code, vxp, vxn, vcm, header, netlist), sub, "loopgain")
+    log = bench.run_ngspice(deck(code, vxp, vxn, vcm, boosted, header, netlist),
+                            sub, "loopgain")
     op = [l.split() for l in log.splitlines() if l.startswith("OP ")]
     if len(op) != 1:
         raise bench.BenchError("loop gain: no operating point (see loopgain.log)")

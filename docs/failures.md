@@ -72,7 +72,14 @@ through `signoff sim signoff/mdac.toml BENCH --corner CORNER`.
     the vcm hold capacitor dropped 70 mV and vbn about 50 mV at each
     turn-off. *Cause:* the bootstrap capacitor's bottom plate was grounded
     while the boosted gate still held the input follower and the main switch
-    on. *Fix:* see the bootsw notes below.
+    on. *Fix:* series isolation between `in` and the input follower, its
+    halves next to the follower gated by the clocks themselves (open at the
+    clock edge, before the bottom plate falls) and the halves next to `in`
+    by nand/and of the clock and the bottom-plate reset (closed only after
+    the reset is released at turn-on). Bench bootsw, weak 0.5 V node behind
+    5 kohm and 0.7 pF: step at turn-off -44 to -51 mV before, -7 to -10 mV
+    after; charge per cycle 49 to 58 fC before, 20 to 25 fC after; the
+    node's DC shift -12 to -15 mV before, -5 to -6 mV after.
 
 ## Sub-ADC (sacomp, refladder)
 
@@ -124,6 +131,19 @@ through `signoff sim signoff/mdac.toml BENCH --corner CORNER`.
 26. **clkgen's early-phase lead 0.49 to 0.50 ns at the slow corners against
     0.2 to 0.4.** *Cause:* gate delays spread 2.3 to 2.5 times across corners.
     Budget open.
+
+24b. **bootsw isolation as one transmission gate driven by logic:** g - n1
+    reached 1.41 V at slow_cold (limit 1.22 V). *Cause:* the gate-discharge
+    delay tied to the bottom-plate reset. *Fix:* isolation halves next to
+    the follower gated by the clocks.
+24c. **bootsw stack middle nodes floating:** kicked 0.25 to 0.3 V beyond the
+    rails. *Fix:* the halves next to `in` conduct through the whole off
+    phase; stack order in the gating NAND/NOR; 8 fF on their outputs.
+24d. **bootsw gate lagging the top plate at turn-off** (6 mV over the
+    inverter yardstick at fast_hot). *Fix:* top switch 3 -> 3.5 um.
+24e. **bootsw bottom plate 0.07 V below vss at the on edge** once the input
+    no longer held it up. *Fix:* delayed copy of the clock two inverters
+    later.
 
 ## Benches and tools
 
