@@ -2,15 +2,14 @@
 #   make test      the project's own tests (trim procedure); the README's test command
 #   make stage     the whole stage doing its job at the typical corner (job bench)
 #   make signoff   the sign-off run of every configuration in signoff/ (minutes)
-#   make sweeps    longer runs recorded in docs/runs/ (failures too)
-#   make plots     regenerate the PNG plots in docs/plots/ from recorded runs
+#   make plots     redraw docs/plots/*.png from the last signoff run (build/signoff/mdac)
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test stage signoff lock sweeps plots clean
+.PHONY: test stage signoff lock plots clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -26,3 +25,6 @@ signoff:
 
 clean:
 	rm -rf build
+
+plots:
+	$(PYTHON) docs/plots/make_plots.py build/signoff/mdac

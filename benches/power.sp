@@ -10,8 +10,8 @@ niala-mdac power: supply current of the stage at the middle trim code
 .include cells/mdac_stage.spice
 Vdd vdd 0 PWL(0 0 2n {vdd})
 Vddl vddl 0 PWL(0 0 2n {vdd})
-Ib vdd ibias 20u
-Ibl vddl libias 20u
+Ib vdd ibias PWL(0 0 2n 20u)
+Ibl vddl libias PWL(0 0 2n 20u)
 Vclk clk 0 PULSE(0 {vdd} 0 50p 50p 9.95n 20n)
 Vclkn clkn 0 PULSE({vdd} 0 0 50p 50p 9.95n 20n)
 Vd vd 0 SIN(0 0.175 22.2222222Meg 40n)

@@ -122,8 +122,10 @@ STEP_FINE = "0.1n"
 
 
 def deck(schedule, code, header, netlist, title="niala-mdac two-stage bench",
-         extra_save=(), step=STEP_TRIM):
+         extra_save=(), step=STEP_TRIM, options=None):
     """The deck text for one transient at one trim code."""
+    if options is None:
+        options = ".option trtol=10" if step == STEP_TRIM else ""
     b = trim_bits(code)
     save = " ".join(f"v({n})" for n in list(SAVED) + list(extra_save))
     return f"""{title}
@@ -134,8 +136,9 @@ def deck(schedule, code, header, netlist, title="niala-mdac two-stage bench",
 * no unique operating point, so the transient starts from rest (uic)
 Vdd vdd 0 PWL(0 0 {RAMP * 1e9}n {{vdd}})
 Vddl vddl 0 PWL(0 0 {RAMP * 1e9}n {{vdd}})
-Ib vdd ibias 20u
-Ibl vddl libias 20u
+* bias currents ramp with the supplies
+Ib vdd ibias PWL(0 0 {RAMP * 1e9}n 20u)
+Ibl vddl libias PWL(0 0 {RAMP * 1e9}n 20u)
 Vclk clk 0 PWL({schedule.pwl_clock()})
 Vclkn clkn 0 PWL({schedule.pwl_clock(inverted=True)})
 * input and reference about the stage's vcm pin
@@ -159,7 +162,7 @@ Clop lop 0 0.6p
 Clon lon 0 0.6p
 * differential kick for the latch check (zero outside kicked holds)
 Ik voutn voutp PWL({schedule.pwl_kick()})
-{".option trtol=10" if step == STEP_TRIM else ""}
+{options}
 .tran {step} {schedule.t_end * 1e9:.3f}n uic
 .control
 save {save} i(vdd)
@@ -178,13 +181,7 @@ def run_ngspice(text, folder, name):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as f:
         f.write(text)
-    spiceinit = os.path.join(folder, ".spiceinit")
-    if not os.path.exists(spiceinit):
-        # the run folder's .spiceinit from signoff loads the OSDI models
-        src = os.path.join(os.path.dirname(os.environ.get("SIGNOFF_HEADER", "")), ".spiceinit")
-        if os.path.exists(src):
-            with open(src) as s, open(spiceinit, "w") as d:
-                d.write(s.read())
+    # signoff's SPICE_USERINIT_DIR gives ngspice its start-up file (models)
     r = subprocess.run(["ngspice", "-b", path], cwd=folder,
                        capture_output=True, text=True)
     with open(os.path.join(folder, name + ".log"), "w") as f:
@@ -226,16 +223,38 @@ class Wave:
         return int(dh) + int(dl) - 1
 
 
+# ngspice sometimes stops with 'timestep too small' on SG13G2 MOS (seen at
+# slow_cold during the supply ramp); such a run is repeated once with the
+# fine step and reltol = 1e-4, which the kit's users report to help.
+RETRY_OPTIONS = ".option reltol=1e-4"
+
+
 def simulate(schedule, code, folder, name, extra_save=(), step=STEP_TRIM):
+    """One transient; repeated once with tighter settings if it stops early."""
+    try:
+        return _simulate(schedule, code, folder, name, extra_save, step, None)
+    except BenchError as first:
+        if "stopped at" not in str(first) and "no waveform" not in str(first):
+            raise
+        w, log = _simulate(schedule, code, folder, name + "_retry", extra_save,
+                           STEP_FINE, RETRY_OPTIONS)
+        return w, log
+
+
+def _simulate(schedule, code, folder, name, extra_save, step, options):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set: "
                          "run through signoff (signoff sim ... or signoff run)")
-    text = deck(schedule, code, header, netlist, extra_save=extra_save, step=step)
+    text = deck(schedule, code, header, netlist, extra_save=extra_save, step=step,
+                options=options)
+    wave = os.path.join(folder, "wave.txt")
+    if os.path.exists(wave):
+        os.remove(wave)
     log = run_ngspice(text, folder, name)
     names = list(SAVED) + list(extra_save)
-    w = Wave(os.path.join(folder, "wave.txt"), [f"v({n})" for n in names] + ["i(vdd)"])
+    w = Wave(wave, [f"v({n})" for n in names] + ["i(vdd)"])
     # rename to plain node names
     w.v = {n: w.v[f"v({n})"] for n in names} | {"i(vdd)": w.v["i(vdd)"]}
     if w.t[-1] < schedule.t_end * (1 - 1e-6):

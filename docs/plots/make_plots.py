@@ -1,0 +1,114 @@
+"""Generator of the PNG plots in docs/plots (make plots).
+
+Reads the run folders that `signoff sim` or `signoff run` left in build/
+and draws:
+  gres.png     g_res per trim code at the five corners (bench gres, review F2)
+  trim_typ.png gain and signed a0 per stepped code at typ (bench trim)
+  settle.png   the residue's approach to its long-hold value after the
+               +0.4 V step at slow_hot (bench job, review F3 and case 4)
+Usage: python3 docs/plots/make_plots.py RUN_FOLDER  (e.g. build/signoff/mdac)
+"""
+
+import csv
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+OUT = os.path.dirname(os.path.abspath(__file__))
+CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
+
+
+def figures(log):
+    vals = {}
+    for line in open(log):
+        p = line.split("=")
+        if len(p) == 2:
+            try:
+                vals[p[0].strip()] = float(p[1])
+            except ValueError:
+                pass
+    return vals
+
+
+def gres(run):
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for c in CORNERS:
+        log = os.path.join(run, "spec", "gres", c, "command.log")
+        if not os.path.exists(log):
+            continue
+        v = figures(log)
+        g = [v[f"gres_c{k:02d}_us"] for k in range(16)]
+        ax.plot(range(16), g, "o-", ms=3, label=f"{c} (gm/500 = {v['gm500_us']:.1f} uS)")
+    ax.axhline(0, color="k", lw=0.6)
+    ax.set_xlabel("trim code")
+    ax.set_ylabel("g_res per half (uS)")
+    ax.set_title("Residual output conductance per code (bench gres)")
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, "gres.png"), dpi=90)
+
+
+def trim_typ(run):
+    path = os.path.join(run, "spec", "trim", "typ", "trim_table.csv")
+    if not os.path.exists(path):
+        return
+    rows = list(csv.DictReader(open(path)))
+    code = [int(r["code"]) for r in rows]
+    fig, ax = plt.subplots(figsize=(6, 3.4))
+    ax.plot(code, [float(r["gain"]) for r in rows], "o-", label="two-point gain")
+    ax.axhspan(1.984, 2.016, color="g", alpha=0.1, label="gain row")
+    ax.set_xlabel("trim code")
+    ax.set_ylabel("interstage gain")
+    ax2 = ax.twinx()
+    ax2.plot(code, [float(r["a0"]) for r in rows], "s--", color="C1", ms=3, label="a0 (signed)")
+    ax2.set_yscale("symlog", linthresh=100)
+    ax2.set_ylabel("a0 after the hold (V/V)")
+    ax.set_title("Trim at typ: stepped codes (bench trim)")
+    ax.legend(loc="lower left", fontsize=7)
+    ax2.legend(loc="lower right", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, "trim_typ.png"), dpi=90)
+
+
+def settle(run):
+    import job
+    from trim import bench
+    folder = os.path.join(run, "spec", "job", "slow_hot", "job")
+    if not os.path.exists(os.path.join(folder, "wave.txt")):
+        return
+    lv = job.levels()
+    convs = [bench.Conversion(v) for v in lv]
+    steps = [bench.Conversion(0.4, hold=job.HOLD), bench.Conversion(-0.4, hold=job.HOLD)]
+    bench.Schedule(convs[:8] + [steps[0]] + convs[8:16] + [steps[1]] + convs[16:])
+    names = [f"v({n})" for n in bench.SAVED] + ["i(vdd)"]
+    w = bench.Wave(os.path.join(folder, "wave.txt"), names)
+    w.v = {n: w.v[f"v({n})"] for n in bench.SAVED}
+    c = steps[0]
+    t_end = c.p2_start + 10e-9 + c.hold - 0.2e-9
+    fin = w.vres(t_end)
+    m = (w.t > c.p2_start) & (w.t < t_end)
+    t = (w.t[m] - c.p2_start) * 1e9
+    err = np.abs(w.v["voutp"][m] - w.v["voutn"][m] - fin) * 1e3
+    fig, ax = plt.subplots(figsize=(6, 3.4))
+    ax.semilogy(t, np.maximum(err, 1e-3))
+    ax.axhline(1.0, color="r", lw=0.8, label="1 mV (0.25 % of 0.4 V)")
+    ax.set_xlabel("time from the clock's fall (ns)")
+    ax.set_ylabel("|residue - long-hold value| (mV)")
+    ax.set_title("+0.4 V step at slow_hot (bench job)")
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, "settle.png"), dpi=90)
+
+
+if __name__ == "__main__":
+    run = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "signoff", "mdac")
+    gres(run)
+    trim_typ(run)
+    settle(run)
