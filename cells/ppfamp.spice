@@ -17,26 +17,26 @@
 *        F1 is met by neutralisation (devices XMN1, XMN2).
 *   t3..t0: trim code, binary, t0 the LSB, logic levels (vdd = 1). Code 0 is
 *        the least positive feedback (lowest gain); each code up adds one
-*        step of k. The trim selects the divider tap that drives each PMOS
-*        gate through a binary switch tree, so the switches carry no DC
-*        current and their on-resistance does not enter the step.
+*        step of k.
 *
-* Divider (one string, symmetric):
-*   outp -RA- ta=a15 -r- a14 ... a1 -r- a0 -RC- b0 -r- b1 ... b14 -r- b15=tb -RA- outn
-*   The n-side load (drain outn) takes a<code>, the p-side load (drain outp)
-*   takes b<code>. k(code) = 1 - 2*(RA + (15-code)*r)/RT.
-*   Sizes at 7 ohm/sq (rsil typ): RA = 13.6 kohm, r = 25.5 ohm (one step of k
-*   is 2r/RT = 0.0017), RC = 2.0 kohm, RT = 30 kohm.
-*   RT = 30 kohm sets g_div = 67 uS = gmn/65: rsil's tempco (+3100 ppm/K) and
-*   its corners move g_div against gmp (low R where gmp is high: fast, cold),
-*   so the cancellation point k* = (gdsn + gdsp + g_div)/gmp stays within
-*   0.077 to 0.085 over the five corners (scratch sweep of this session,
-*   recorded in docs/review.md, F2), about 4 steps; the 16 codes span 0.066
-*   to 0.092.
+* Divider (one string, symmetric, rsil at w = 0.5 um):
+*   outp -RA- ta -Rmid- tb -RA- outn, RA = 13.6 kohm typ, R2 = 2.7 kohm typ
+*   The n-side load (drain outn) takes ta, the p-side load (drain outp) tb,
+*   so k = Rmid/(2*RA + Rmid), taken with the opposite sign.
+*   Rmid = R2 in parallel with the trim branches that are closed; a branch
+*   is closed while its bit is 0, so code 0 (all closed) has the smallest
+*   Rmid and k, code 15 (all open) Rmid = R2. Each code up opens one unit
+*   of branch conductance: one step of k, larger at the high codes, where
+*   Rmid is larger (step of g_res per corner: bench gres).
+*   RT = 2*RA + R2 (30 kohm) sets g_div = 67 uS = gmn/65: rsil's tempco
+*   (+3100 ppm/K) and its corners move g_div against gmp (low R where gmp is
+*   high: fast, cold), so the cancellation point k* = (gdsn + gdsp +
+*   g_div)/gmp stays inside the span over the five corners (review F2,
+*   bench gres).
 *
 * Device sizes (typ, 0.40 mA a side):
 .subckt ppfamp inp inn outp outn vcn t0 t1 t2 t3 vdd vss
-.param LRA=970u LR2=195u LRT=305u
+.param LRA=970u LR2=195u LRT=52u
 * input pair: gmn about 4 mS typ, 3.3 mS slow_hot at 0.4 mA; L = 0.4 um for
 * gm/gds about 25 with Cgg about 75 fF (feedback factor about 0.4).
 XM1 outn inp vss vss sg13_lv_nmos w=32u l=0.4u ng=8
@@ -53,27 +53,29 @@ XMN2 outn inn outn vss sg13_lv_nmos w=15.4u l=0.4u ng=4
 XMP1 outp tb vdd vdd sg13_lv_pmos w=80u l=0.3u ng=16
 XMP2 outn ta vdd vdd sg13_lv_pmos w=80u l=0.3u ng=16
 * divider, rsil (7 ohm/sq typ): RA from each output to its tap, R2 between
-* the taps. The trim shunts R2 with four binary branches of rppd (unit
-* 98 kohm, copies in parallel), each closed by a transmission gate while its
-* trim bit is 0: code 0 closes all four (R2 || 12.3 kohm..., least positive
-* feedback), code 15 opens all. The branches are 98 to 12 kohm, so a gate's
-* on-resistance (0.5 to 5 kohm) is a small, equal share of each branch
-* (gate widths scale with the branch conductance) and the steps stay binary.
-* rppd keeps the branches short (rsil would need 14000 squares for 98 kohm).
+* the taps. The trim shunts R2 with four binary branches of rhigh (unit
+* 168 kohm typ, 52 um at 1360 ohm/sq; m copies in parallel), each closed by
+* a transmission gate while its trim bit is 0. A gate's on-resistance (0.5 to
+* 5 kohm, widths scaled with the branch conductance) is a small, equal share
+* of each branch, so the steps stay binary. rhigh, not rppd: a branch is a
+* distributed RC line whose delay slowed the residue's last millivolt;
+* rppd needs 5.2 times the length and area for the same resistance (the
+* settling runs are in docs/failures.md).
 XRAP outp ta vss rsil w=0.5u l={LRA}
 XRAN outn tb vss rsil w=0.5u l={LRA}
 XR2 ta tb vss rsil w=0.5u l={LR2}
-XRT0 ta s0 vss rppd w=0.5u l={LRT} m=1
-XRT1 ta s1 vss rppd w=0.5u l={LRT} m=2
-XRT2 ta s2 vss rppd w=0.5u l={LRT} m=4
-XRT3 ta s3 vss rppd w=0.5u l={LRT} m=8
+XRT0 ta s0 vss rhigh w=0.5u l={LRT} m=1
+XRT1 ta s1 vss rhigh w=0.5u l={LRT} m=2
+XRT2 ta s2 vss rhigh w=0.5u l={LRT} m=4
+XRT3 ta s3 vss rhigh w=0.5u l={LRT} m=8
 XST0 s0 t0b t0 tb vdd vss ppfamp_tg w=1u
 XST1 s1 t1b t1 tb vdd vss ppfamp_tg w=2u
 XST2 s2 t2b t2 tb vdd vss ppfamp_tg w=4u
 XST3 s3 t3b t3 tb vdd vss ppfamp_tg w=8u
-* compensation (review F3): CA across each RA and CC across the middle keep
-* the tap's share of the swing flat in frequency; the PMOS gate capacitance
-* (about 120 fF) at the taps is part of the lower arm: 2*CC + Cg = 2*CA*RA/Rmid.
+* compensation (review F3): CA across each RA keeps the tap's share of the
+* swing flat in frequency against the PMOS gate and rsil's own capacitance at
+* the taps (the lower arm); none across the middle, whose resistance the
+* trim changes.
 XCAP ta outp cap_cmim w=6.6u l=6.6u
 XCAN tb outn cap_cmim w=6.6u l=6.6u
 * tap currents (review F4): XTA/XTB sink a fixed current (vcn mirror) that

@@ -5,7 +5,10 @@ and draws:
   gres.png     g_res per trim code at the five corners (bench gres, review F2)
   trim_typ.png gain and signed a0 per stepped code at typ (bench trim)
   settle.png   the residue's approach to its long-hold value after the
-               +0.4 V step at slow_hot (bench job, review F3 and case 4)
+               +0.4 V and -0.4 V steps at slow_hot (bench job, review F3
+               and case 4)
+A missing input file stops the generator with an error (no plot is left
+half drawn or skipped).
 Usage: python3 docs/plots/make_plots.py RUN_FOLDER  (e.g. build/signoff/mdac)
 """
 
@@ -37,28 +40,34 @@ def figures(log):
     return vals
 
 
+def need(path):
+    if not os.path.exists(path):
+        raise SystemExit(f"make_plots: {path} is missing (run signoff first)")
+    return path
+
+
+def finish(fig, ax, xlabel, ylabel, title, name):
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, name), dpi=90)
+
+
 def gres(run):
     fig, ax = plt.subplots(figsize=(6, 3.6))
     for c in CORNERS:
-        log = os.path.join(run, "spec", "gres", c, "command.log")
-        if not os.path.exists(log):
-            continue
-        v = figures(log)
+        v = figures(need(os.path.join(run, "spec", "gres", c, "command.log")))
         g = [v[f"gres_c{k:02d}_us"] for k in range(16)]
         ax.plot(range(16), g, "o-", ms=3, label=f"{c} (gm/500 = {v['gm500_us']:.1f} uS)")
     ax.axhline(0, color="k", lw=0.6)
-    ax.set_xlabel("trim code")
-    ax.set_ylabel("g_res per half (uS)")
-    ax.set_title("Residual output conductance per code (bench gres)")
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(os.path.join(OUT, "gres.png"), dpi=90)
+    finish(fig, ax, "trim code", "g_res per half (uS)",
+           "Residual output conductance per code (bench gres)", "gres.png")
 
 
 def trim_typ(run):
-    path = os.path.join(run, "spec", "trim", "typ", "trim_table.csv")
-    if not os.path.exists(path):
-        return
+    path = need(os.path.join(run, "spec", "trim", "typ", "trim_table.csv"))
     rows = list(csv.DictReader(open(path)))
     code = [int(r["code"]) for r in rows]
     fig, ax = plt.subplots(figsize=(6, 3.4))
@@ -81,8 +90,7 @@ def settle(run):
     import job
     from trim import bench
     folder = os.path.join(run, "spec", "job", "slow_hot", "job")
-    if not os.path.exists(os.path.join(folder, "wave.txt")):
-        return
+    need(os.path.join(folder, "wave.txt"))
     lv = job.levels()
     convs = [bench.Conversion(v) for v in lv]
     steps = [bench.Conversion(0.4, hold=job.HOLD), bench.Conversion(-0.4, hold=job.HOLD)]
@@ -90,21 +98,18 @@ def settle(run):
     names = [f"v({n})" for n in bench.SAVED] + ["i(vdd)"]
     w = bench.Wave(os.path.join(folder, "wave.txt"), names)
     w.v = {n: w.v[f"v({n})"] for n in bench.SAVED}
-    c = steps[0]
-    t_end = c.p2_start + 10e-9 + c.hold - 0.2e-9
-    fin = w.vres(t_end)
-    m = (w.t > c.p2_start) & (w.t < t_end)
-    t = (w.t[m] - c.p2_start) * 1e9
-    err = np.abs(w.v["voutp"][m] - w.v["voutn"][m] - fin) * 1e3
     fig, ax = plt.subplots(figsize=(6, 3.4))
-    ax.semilogy(t, np.maximum(err, 1e-3))
+    for c in steps:
+        t_end = c.p2_start + 10e-9 + c.hold - 0.2e-9
+        fin = w.vres(t_end)
+        m = (w.t > c.p2_start) & (w.t < t_end)
+        t = (w.t[m] - c.p2_start) * 1e9
+        err = np.abs(w.v["voutp"][m] - w.v["voutn"][m] - fin) * 1e3
+        ax.semilogy(t, np.maximum(err, 1e-3), label=f"vin = {c.vin:+.1f} V")
     ax.axhline(1.0, color="r", lw=0.8, label="1 mV (0.25 % of 0.4 V)")
-    ax.set_xlabel("time from the clock's fall (ns)")
-    ax.set_ylabel("|residue - long-hold value| (mV)")
-    ax.set_title("+0.4 V step at slow_hot (bench job)")
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(os.path.join(OUT, "settle.png"), dpi=90)
+    finish(fig, ax, "time from the clock's fall (ns)",
+           "|residue - long-hold value| (mV)", "+-0.4 V steps at slow_hot (bench job)",
+           "settle.png")
 
 
 if __name__ == "__main__":

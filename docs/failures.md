@@ -55,6 +55,25 @@ through `signoff sim signoff/mdac.toml BENCH --corner CORNER`.
    top of the swing came within 0.1 V of triode. *Fix:* a smaller tap sink
    (1.4/2 um), output common mode 0.58 V at slow_hot.
 
+8b. **Settling 8.42 ns at slow_hot against 8.0: a tail of about 3 ns
+   time constant** (job bench at slow_hot, code 11, in the sign-off run of
+   the commit before this fix; attempt 1 of the settling row). *Cause:* an
+   open trim branch (bit 1, its gate off at the tb end) is an RC stub on the
+   tap ta: rppd's model puts its area and edge capacitance, about 15 fF a
+   unit, at its far end, behind the branch's resistance (the m = 8 branch:
+   21 kohm and 120 fF, 2.6 ns). The stubs load the tap at first and release
+   it slowly, so k and the loop gain settle with them. Shown by a short
+   +-0.4 V bench of the two-stage netlist at slow_hot, code 11 (scratch
+   runs of this session): 8.87 ns as drawn, 5.76 ns with the branches as
+   ideal resistors, 5.42 ns with the whole divider ideal. *Fix:* the
+   branches in rhigh (1360 ohm/sq, 52 um a unit for about the same
+   resistance: a fifth of the area and of the stub's time constant); the
+   same short bench gave 6.40 ns with a 48 um unit (attempt 2; the job
+   bench's figure is in the README's results). rhigh's corner spread (1020
+   to 1700 ohm/sq) and tempco (-2300 ppm/K) widen the step at fast_hot: the
+   48 um unit gave a largest step of 7.13 uS against gm/500 = 6.88 uS
+   (bench gres), so the unit is 52 um: 6.61 uS.
+
 ## Switches and common mode (mdac_sw, bias)
 
 9. **Transmission gates dead at mid-rail at slow_cold.** At 0.53 V, 1.08 V,
