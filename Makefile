@@ -2,14 +2,20 @@
 #   make test      the project's own tests (trim procedure); the README's test command
 #   make stage     the whole stage doing its job at the typical corner (job bench)
 #   make signoff   the sign-off run of every configuration in signoff/ (minutes)
+#   make review    the benches that no row of signoff run uses, and the row benches
+#                  of one corner, nominal at all five corners (signoff sim, one
+#                  folder a bench: build/signoff/mdac.sim.BENCH; tens of minutes)
 #   make plots     redraw docs/plots/*.png from the last signoff run (build/signoff/mdac)
+#   make results   print the README's results tables from those runs
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test stage signoff lock plots clean
+REVIEW := power offset noise gres cgd headroom sacomp_speed bootsw clkgen
+
+.PHONY: test stage signoff review lock plots results clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -23,8 +29,14 @@ lock:
 signoff:
 	@set -e; for c in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$c; done
 
+review:
+	@set -e; for b in $(REVIEW); do $(SIGNOFF) sim signoff/mdac.toml $$b --samples 0; done
+
 clean:
 	rm -rf build
 
 plots:
-	$(PYTHON) docs/plots/make_plots.py build/signoff/mdac
+	$(PYTHON) docs/plots/make_plots.py build/signoff/mdac build/signoff/mdac.sim.gres
+
+results:
+	$(PYTHON) docs/results_table.py build/signoff/mdac $(addprefix build/signoff/mdac.sim.,$(REVIEW))

@@ -9,7 +9,11 @@ and draws:
                and case 4)
 A missing input file stops the generator with an error (no plot is left
 half drawn or skipped).
-Usage: python3 docs/plots/make_plots.py RUN_FOLDER  (e.g. build/signoff/mdac)
+Usage: python3 docs/plots/make_plots.py RUN_FOLDER [GRES_FOLDER]
+  RUN_FOLDER: a signoff run (build/signoff/mdac), for trim and job;
+  GRES_FOLDER: the folder of bench gres at the five corners, if not the
+  same (signoff run does not run gres, as no row uses it; make review does:
+  build/signoff/mdac.sim.gres).
 """
 
 import csv
@@ -114,6 +118,6 @@ def settle(run):
 
 if __name__ == "__main__":
     run = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "signoff", "mdac")
-    gres(run)
+    gres(sys.argv[2] if len(sys.argv) > 2 else run)
     trim_typ(run)
     settle(run)

@@ -68,11 +68,12 @@ through `signoff sim signoff/mdac.toml BENCH --corner CORNER`.
    ideal resistors, 5.42 ns with the whole divider ideal. *Fix:* the
    branches in rhigh (1360 ohm/sq, 52 um a unit for about the same
    resistance: a fifth of the area and of the stub's time constant); the
-   same short bench gave 6.40 ns with a 48 um unit (attempt 2; the job
-   bench's figure is in the README's results). rhigh's corner spread (1020
-   to 1700 ohm/sq) and tempco (-2300 ppm/K) widen the step at fast_hot: the
-   48 um unit gave a largest step of 7.13 uS against gm/500 = 6.88 uS
-   (bench gres), so the unit is 52 um: 6.61 uS.
+   same short bench gave 6.40 ns with a 48 um unit (attempt 2), and the
+   job bench at slow_hot with the 52 um unit 6.09 ns (run CI2 of the
+   README's results). rhigh's corner spread (1020 to 1700 ohm/sq) and
+   tempco (-2300 ppm/K) widen the step at fast_hot: the 48 um unit gave a
+   largest step of 7.13 uS against gm/500 = 6.88 uS (bench gres, scratch
+   copy of the cells), so the unit is 52 um: 6.61 uS (REVIEW1).
 
 ## Switches and common mode (mdac_sw, bias)
 
