@@ -55,6 +55,16 @@ FIGURES = [
 ]
 
 
+def log_figures(path):
+    """The "name = number" lines of a bench log, as printed (strings)."""
+    vals = {}
+    for line in open(path, errors="replace"):
+        m = FIGURE.match(line.strip())
+        if m:
+            vals[m.group(1)] = m.group(2)
+    return vals
+
+
 def bench_figures(runs, bench, corner):
     """Figures of the first log of BENCH at CORNER in RUNS; None if none."""
     for run in runs:
@@ -62,12 +72,7 @@ def bench_figures(runs, bench, corner):
         for name in ("command.log", "run.log"):
             path = os.path.join(folder, name)
             if os.path.exists(path):
-                vals = {}
-                for line in open(path, errors="replace"):
-                    m = FIGURE.match(line.strip())
-                    if m:
-                        vals[m.group(1)] = m.group(2)
-                return vals
+                return log_figures(path)
     return None
 
 

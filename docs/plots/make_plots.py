@@ -28,20 +28,10 @@ import numpy as np  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "docs"))
+from results_table import log_figures  # noqa: E402
 OUT = os.path.dirname(os.path.abspath(__file__))
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
-
-
-def figures(log):
-    vals = {}
-    for line in open(log):
-        p = line.split("=")
-        if len(p) == 2:
-            try:
-                vals[p[0].strip()] = float(p[1])
-            except ValueError:
-                pass
-    return vals
 
 
 def need(path):
@@ -62,9 +52,10 @@ def finish(fig, ax, xlabel, ylabel, title, name):
 def gres(run):
     fig, ax = plt.subplots(figsize=(6, 3.6))
     for c in CORNERS:
-        v = figures(need(os.path.join(run, "spec", "gres", c, "command.log")))
-        g = [v[f"gres_c{k:02d}_us"] for k in range(16)]
-        ax.plot(range(16), g, "o-", ms=3, label=f"{c} (gm/500 = {v['gm500_us']:.1f} uS)")
+        v = log_figures(need(os.path.join(run, "spec", "gres", c, "command.log")))
+        g = [float(v[f"gres_c{k:02d}_us"]) for k in range(16)]
+        ax.plot(range(16), g, "o-", ms=3,
+                label=f"{c} (gm/500 = {float(v['gm500_us']):.1f} uS)")
     ax.axhline(0, color="k", lw=0.6)
     finish(fig, ax, "trim code", "g_res per half (uS)",
            "Residual output conductance per code (bench gres)", "gres.png")
