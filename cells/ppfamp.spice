@@ -57,10 +57,11 @@ XMP2 outn ta vdd vdd sg13_lv_pmos w=80u l=0.3u ng=16
 * 168 kohm typ, 52 um at 1360 ohm/sq; m copies in parallel), each closed by
 * a transmission gate while its trim bit is 0. A gate's on-resistance (0.5 to
 * 5 kohm, widths scaled with the branch conductance) is a small, equal share
-* of each branch, so the steps stay binary. rhigh, not rppd: a branch is a
-* distributed RC line whose delay slowed the residue's last millivolt;
-* rppd needs 5.2 times the length and area for the same resistance (the
-* settling runs are in docs/failures.md).
+* of each branch, so the steps stay binary. rhigh, not rppd: an open branch
+* is an RC stub on ta (the resistor model's capacitance sits at its far end,
+* behind its resistance), and with rppd the stubs slowed the residue's last
+* millivolt; rppd needs 5.2 times the length and area for the same
+* resistance (the settling runs are in docs/failures.md, item 8b).
 XRAP outp ta vss rsil w=0.5u l={LRA}
 XRAN outn tb vss rsil w=0.5u l={LRA}
 XR2 ta tb vss rsil w=0.5u l={LR2}

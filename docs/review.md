@@ -18,7 +18,7 @@ benches), on the schematics (no layout yet).
 |---|---|---|---|
 | F1 | input gate-drain capacitance acts as feedback capacitance | cgd: Cgd - Cn as a share of Cf, per corner | met: -0.028 % (fast_cold) to +0.015 % (slow_hot), budget 0.1 %. The pair is not cascoded (no headroom at 1.08 V); neutralising replicas, tuned to 15.4 um (docs/failures.md, items 1 and 7) |
 | F2 | trim range against the drift of the cancellation | gres: g_res at each of the 16 codes, per corner; trim: chosen code per corner | met at the five corners: last code with g_res > 0 (small signal) typ 6, slow_hot 10, slow_cold 6, fast_cold 3, fast_hot 7; largest step against gm/500: typ 4.52/7.71, slow_hot 4.71/6.39, slow_cold 3.20/8.71, fast_cold 4.21/9.49, fast_hot 6.61/6.88 uS (plot docs/plots/gres.png). The trim (large-signal chord) chose typ 7, slow_hot 11, slow_cold 7, fast_cold 6, fast_hot 8: 4 or more codes from either end. Chosen code per mismatch sample: in the sample logs of trim at slow_cold |
-| F3 | divider pole leaves a slow tail | job: t_settle_ns at slow_hot, against the residue after a 20 ns hold | met: 6.09 ns at slow_hot against 8.0 (typ 5.33, slow_cold 5.23, fast_cold 4.86, fast_hot 5.85; plot docs/plots/settle.png). The divider is compensated (its tap share flat within 5 % to 1 GHz); the tail that missed the row in the previous sign-off run (8.42 ns) came from the open trim branches, RC stubs on the taps, and went with rhigh branches (docs/failures.md, item 8b) |
+| F3 | divider pole leaves a slow tail | job: t_settle_ns at slow_hot, against the residue after a 20 ns hold | met: 6.09 ns at slow_hot against 8.0 (typ 5.33, slow_cold 5.23, fast_cold 4.86, fast_hot 5.85; plot docs/plots/settle.png). The divider is compensated (its tap share flat within 5 % to 1 GHz in a scratch run of an earlier session, docs/failures.md item 5, not in CI2); the tail that missed the row in the previous sign-off run (8.42 ns) came from the open trim branches, RC stubs on the taps, and went with rhigh branches (docs/failures.md, item 8b) |
 | F4 | headroom and common mode at slow_cold | headroom: margins at +-0.3 V a side, vcm | vcm (amplifier output common mode) typ 0.622, slow_hot 0.550, slow_cold 0.495, fast_cold 0.684, fast_hot 0.732 V: inside 0.45 to 0.75. Margins at slow_cold: NMOS 42 mV, PMOS 101 mV against 0.1 V on the NMOS: not met at +-0.3 V a side (it is at the +-0.2 V of the residue range). Pending (budget_headroom). Mid-rail switches are bootstrapped |
 | F5 | power bench counted the load stage | power: the load on its own supply | met: 0.868 mA at typ (CI2) against 1.2, the load stage on its own supply |
 | F6 | open-loop gain at a wrong operating point | trim: a0 as the signed chord from the trim transient | a0 at the chosen code: typ 978, slow_hot 963, slow_cold 1231, fast_cold 3470, fast_hot 735 (all >= 501.2). The model part (model.gain_err_pct) waits for the model: pending |
