@@ -7,6 +7,7 @@
 #                  folder a bench: build/signoff/mdac.sim.BENCH; tens of minutes)
 #   make plots     redraw docs/plots/*.png from the last signoff run (build/signoff/mdac)
 #   make results   print the README's results tables from those runs
+#   make layout    the drawn core: build/layout/CELL.gds from layout/CELL.tcl (Magic)
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -15,7 +16,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 REVIEW := power offset noise gres cgd headroom sacomp_speed bootsw clkgen
 
-.PHONY: test stage signoff review lock plots results clean
+.PHONY: test stage signoff review lock plots results clean layout
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := mdac_caps ppfamp
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -40,3 +44,19 @@ plots:
 
 results:
 	$(PYTHON) docs/results_table.py build/signoff/mdac $(addprefix build/signoff/mdac.sim.,$(REVIEW))
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# ppfamp: Magic leaves nSD and EXTBlock out of its rhigh; layout/gds_fix.py
+# adds them. The run fails unless the script reached its end.
+build/layout/ppfamp.gds: layout/ppfamp.tcl layout/gds_fix.py
+	@mkdir -p build/layout
+	rm -f build/layout/ppfamp.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ppfamp.tcl < /dev/null > ppfamp.magic.log 2>&1
+	@grep -q "^ppfamp.tcl: wrote" build/layout/ppfamp.magic.log || { grep -i -A3 error build/layout/ppfamp.magic.log; exit 1; }
+	klayout -b -r layout/gds_fix.py -rd gds=build/layout/ppfamp.gds
+
+# one Magic batch run a drawn cell, in build/layout
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null > $*.magic.log 2>&1

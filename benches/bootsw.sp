@@ -1,63 +1,76 @@
-* bootsw bench: on-resistance over the input range, terminal-pair stress,
-* supply current, turn-off time, hold, charge drawn from a weak input
-*
-* One bootsw driving its 250 fF cap_cmim sampling capacitor, clocked as by clkgen
-* (50 MHz, sampling phase 9.3 ns high, clk and clkb complementary, 50 ps edges).
-* Time plan (on phase k runs from 10 + 20k ns to 19.3 + 20k ns):
-*   0 to 50 ns     off, then two on phases at in = 0.6 V: cb reaches its steady state.
-*   k = 2..9       Ron staircase: in = 0.25 + 0.1(k-2) V (changed mid off-phase);
-*                  in each on phase dv = v(out) - v(in) is read at +4.5 ns with no
-*                  current and at +8.3 ns with 20 uA forced into out:
-*                  Ron = (dv1 - dv0) / 20 uA.
+niala-mdac bootsw: on-resistance, terminal-pair stress, current, turn-off, hold, charge from a weak input
+* ---------------------------------------------------------------------------
+* bootsw: one bootstrapped switch on its sampling capacitor, fed from the
+* stage's input pin impedance, beside a copy on a weak bias node
+* ---------------------------------------------------------------------------
+* One bootsw driving its 250 fF cap_cmim sampling capacitor, its input
+* through 25 ohm (the stage's input pin), clocked as by clkgen (50 MHz,
+* sampling phase 9.3 ns high, clk and clkb complementary, 50 ps edges:
+* clkgen inside the stage drives them, so no source impedance). in is the
+* switch's own terminal, behind the 25 ohm. Time plan (on phase k runs from
+* 10 + 20k ns to 19.3 + 20k ns):
+*   0 to 50 ns     off, then two on phases at in = 0.6 V: cb reaches its
+*                  steady state
+*   k = 2..9       Ron staircase: in = 0.25 + 0.1(k-2) V (changed mid
+*                  off-phase); in each on phase dv = v(out) - v(in) is read
+*                  at +4.5 ns with no current and at +8.3 ns with 20 uA
+*                  forced into out: Ron = (dv1 - dv0) / 20 uA
 *   205 to 325 ns  full-swing sine, 0.6 +- 0.35 V at 25 MHz: every on phase
-*                  holds an extreme; mean supply current over these 6 periods.
-*   339.3 to 350   hold: switch off, in moves +0.2 V and -0.2 V; out must hold.
-* Turn-off time: from clk's fall (50 %) until the main switch's vgs is below
-* 0.2 V, at the off edges of in = 0.25 V (59.3 ns) and in = 0.6 V (339.3 ns);
-* the next phase (p2) may drive out 0.25 ns (fast) to 0.6 ns (slow) later.
-* Stress: every gate-source, gate-drain, drain-source and gate-bulk voltage of
-* every device, from 10 ns to the end (staircase at 0.95 V, sine, hold).
-* Weak input (a second bootsw, xweak, on a supply of its own): in = a bias node
-* as in the stage's top-plate reset, 0.5 V through 5 kohm with 0.7 pF to vss;
-* out = 0.5 pF. Same clock, 17 cycles. q_in_fc: charge the ideal source
-* behind the 5 kohm delivers per cycle, over the last five (245 to 345 ns,
-* mid off-phase to mid off-phase); dv_in_mv: step of the weak node across the
-* last turn-off (clk falls at 339.3 ns), its largest excursion within 1 ns
-* (negative: charge drawn); the weak node recovers with 3.5 ns.
+*                  holds an extreme; mean supply current over these 6 periods
+*   339.3 to 350   hold: switch off, in moves +0.2 V and -0.2 V; out must
+*                  hold
+* Figures
+*   t_off_ns       from clk's fall (50 %) until the main switch's vgs is below
+*                  0.2 V, at the off edges of in = 0.25 V (59.3 ns) and
+*                  in = 0.6 V (339.3 ns); the next phase (p2) may drive out
+*                  0.25 ns (fast) to 0.6 ns (slow) after clk falls
+*   vstress_max_v  every gate-source, gate-drain, drain-source and gate-bulk
+*                  voltage of every device, from 10 ns to the end (staircase
+*                  at 0.95 V, sine, hold)
+*   q_in_fc        weak input (a second bootsw, xweak, on a supply of its
+*                  own): in = a bias node as in the stage's top-plate reset,
+*                  0.5 V through 5 kohm with 0.7 pF to vss, out = 0.5 pF, the
+*                  same clock; the charge the ideal source behind the 5 kohm
+*                  delivers per cycle over the last five (245 to 345 ns, mid
+*                  off-phase to mid off-phase)
+*   dv_in_mv       step of the weak node across the last turn-off (clk falls
+*                  at 339.3 ns), its largest excursion within 1 ns (negative:
+*                  charge drawn); the weak node recovers with 3.5 ns
 
-vdd  vdd 0 {vdd}
-vclk  clk  0 pulse(0 {vdd} 10n 50p 50p 9.25n 20n)
-vclkb clkb 0 pulse({vdd} 0 10n 50p 50p 9.25n 20n)
-
+* --- sources ---------------------------------------------------------------
+Vdd   vdd   0 {vdd}
+Vclk  clk   0 pulse(0 {vdd} 10n 50p 50p 9.25n 20n)
+Vclkb clkb  0 pulse({vdd} 0 10n 50p 50p 9.25n 20n)
 * input: 0.6 V warm-up, staircase, sine, hold excursion
-vst st 0 pwl(0 0.6 45n 0.6 46n 0.25 65n 0.25 66n 0.35 85n 0.35 86n 0.45
+Vst   st    0 pwl(0 0.6 45n 0.6 46n 0.25 65n 0.25 66n 0.35 85n 0.35 86n 0.45
 + 105n 0.45 106n 0.55 125n 0.55 126n 0.65 145n 0.65 146n 0.75 165n 0.75 166n 0.85
 + 185n 0.85 186n 0.95 201n 0.95 203n 0.6 340.5n 0.6 343n 0.8 345.5n 0.4 348n 0.6)
-bin in 0 v = v(st) + 0.35*sin(2*pi*25e6*(time-205n))*u(time-205n)*u(325n-time)
-
+Bin   in_s  0 v = v(st) + 0.35*sin(2*pi*25e6*(time-205n))*u(time-205n)*u(325n-time)
+Rin   in_s  in 25                    $ input pin impedance
 * Ron probe current: 20 uA into out from +5 to +8.5 ns of each staircase on phase
-iron 0 out pulse(0 20u 55n 0.2n 0.2n 3.3n 20n 8)
+Iron  0     out pulse(0 20u 55n 0.2n 0.2n 3.3n 20n 8)
 
-xdut in out clk clkb vdd 0 bootsw
-* its sampling capacitor: 12.91 x 12.91 um cmim = 250 fF
-xcs out 0 cap_cmim w=12.91u l=12.91u
+* --- DUT -------------------------------------------------------------------
+Xdut  in    out clk clkb vdd 0 bootsw
+Xcs   out   0   cap_cmim w=12.91u l=12.91u $ sampling capacitor: 250 fF
 
-* weak-input switch: a bias node (0.5 V, 5 kohm, 0.7 pF) into 0.5 pF
-vddw vddw 0 {vdd}
-vbias vb 0 0.5
-rw vb inw 5k
-cw inw 0 0.7p
-xweak inw outw clk clkb vddw 0 bootsw
-cwo outw 0 0.5p
+* --- weak-input switch: a bias node (0.5 V, 5 kohm, 0.7 pF) into 0.5 pF ----
+Vddw  vddw  0 {vdd}
+Vbias vb    0 0.5
+Rw    vb    inw 5k
+Cw    inw   0   0.7p
+Xweak inw   outw clk clkb vddw 0 bootsw
+Cwo   outw  0   0.5p
 
-* yardstick for the logic glitches: two kit inverters in a chain on the same
-* clock, lightly loaded, on a supply of their own; their worst terminal pair
-* is printed as vstress_inv_v
-vddr vddr 0 {vdd}
-xr1 r1 clk vddr 0 sg13g2_inv_1
-xr2 r2 r1 vddr 0 sg13g2_inv_1
-cr2 r2 0 2f
+* --- probes: yardstick for the logic glitches ------------------------------
+* two kit inverters in a chain on the same clock, lightly loaded, on a
+* supply of their own; their worst terminal pair is vstress_inv_v
+Vddr  vddr  0 {vdd}
+Xr1   r1    clk vddr 0 sg13g2_inv_1
+Xr2   r2    r1  vddr 0 sg13g2_inv_1
+Cr2   r2    0   2f
 
+* --- control ---------------------------------------------------------------
 .control
 set noaskquit
 save v(out) v(xdut.g) v(in) v(xdut.b) v(xdut.bi) v(xdut.sn) v(xdut.isn) v(clk) v(xdut.sp) v(xdut.isp) v(vdd) v(clkb) v(xdut.nb) v(xdut.snm) v(xdut.spm) v(xdut.nbb) v(xdut.n1d) v(xdut.nbm) v(xdut.n1x) v(xdut.n1) v(xdut.n1y) v(xdut.n1z) v(xdut.t) v(xdut.xg) v(xdut.na) v(xdut.nam) v(r1) v(r2) i(vdd) v(inw) v(outw) i(vbias)

@@ -1,36 +1,46 @@
-* clkgen bench: non-overlap, early-phase lead, strobe skew, complement skew, edges, current
-*
-* clkgen driven by the bench clock (50 MHz, 50 % duty, 50 ps edges), each output
-* with its load per stage: p1, p1b 150 fF; p2, p2b 100 fF; p1e, p1eb, pcmp 30 fF.
-* Five periods; the fourth is measured: window A is 71.0 to 74.0 ns, after the
-* clock's fall at 71.0 ns (p1e, p1 fall, p2 rises, pcmp rises); window B is
-* 81.0 to 84.0 ns, after its rise at 81.0 ns (p2 falls, p1 and p1e rise).
-* The transient starts from zero (uic: the cross-coupled core's operating point
-* does not always converge) and settles within the first period. It is put on
-* a 1 ps grid; a crossing time is the window's start
-* plus 1 ps for each point still on the far side of the level. A crossing that
-* is not strictly inside its window stops the bench with an error (no figure
-* is read from a failed measurement).
-*   t_nov12_ns     p1 below 10 % of vdd to p2 above 10 %
-*   t_nov21_ns     p2 below 10 % to p1 above 10 %
-*   t_p1e_lead_ns  p1e fall to p1 fall (50 %)
-*   t_pcmp_skew_ns pcmp rise minus p1e fall (50 %)
-*   t_p1e_rise_ns  p1e rise minus p1 rise (50 %)
-*   t_cskew_ns     worst |edge of p1b, p1eb, p2b, pcmp minus the edge of its true phase| (50 %)
-*   t_edge_ns      slowest 10-90 % edge of any output
-*   idd_ua         mean current from vdd over two periods (36 to 76 ns)
+niala-mdac clkgen: non-overlap, early-phase lead, strobe skew, complement skew, edges, current
+* ---------------------------------------------------------------------------
+* clkgen: the phase generator on its stage loads, driven by the bench clock
+* through 50 ohm
+* ---------------------------------------------------------------------------
+* The bench clock (50 MHz, 50 % duty, 50 ps edges) through 50 ohm (the
+* stage's clock pin); each output with its load in the stage: p1, p1b
+* 150 fF; p2, p2b 100 fF; p1e, p1eb, pcmp 30 fF. Five periods; the fourth is
+* measured: window A is 71.0 to 74.0 ns, after the clock's fall at 71.0 ns
+* (p1e, p1 fall, p2 rises, pcmp rises); window B is 81.0 to 84.0 ns, after
+* its rise at 81.0 ns (p2 falls, p1 and p1e rise). The transient starts from
+* zero (uic: the cross-coupled core's operating point does not always
+* converge) and settles within the first period. It is put on a 1 ps grid;
+* a crossing time is the window's start plus 1 ps for each point still on
+* the far side of the level. A crossing that is not strictly inside its
+* window stops the bench with an error (no figure is read from a failed
+* measurement).
+*   t_nov12_ns      p1 below 10 % of vdd to p2 above 10 %
+*   t_nov21_ns      p2 below 10 % to p1 above 10 %
+*   t_p1e_lead_ns   p1e fall to p1 fall (50 %)
+*   t_pcmp_skew_ns  pcmp rise minus p1e fall (50 %)
+*   t_p1e_rise_ns   p1e rise minus p1 rise (50 %)
+*   t_cskew_ns      worst |edge of p1b, p1eb, p2b, pcmp minus the edge of its
+*                   true phase| (50 %)
+*   t_edge_ns       slowest 10-90 % edge of any output
+*   idd_ua          mean current from vdd over two periods (36 to 76 ns)
 
-vdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 1n 50p 50p 9.95n 20n)
-xdut clk p1 p1b p1e p1eb p2 p2b pcmp vdd 0 clkgen
-cp1   p1   0 150f
-cp1b  p1b  0 150f
-cp2   p2   0 100f
-cp2b  p2b  0 100f
-cp1e  p1e  0 30f
-cp1eb p1eb 0 30f
-cpcmp pcmp 0 30f
+* --- sources ---------------------------------------------------------------
+Vdd   vdd   0 {vdd}
+Vclk  clk_s 0 pulse(0 {vdd} 1n 50p 50p 9.95n 20n)
+Rclk  clk_s clk 50                   $ clock pin impedance
 
+* --- DUT -------------------------------------------------------------------
+Xdut  clk   p1 p1b p1e p1eb p2 p2b pcmp vdd 0 clkgen
+Cp1   p1    0 150f                   $ sampling switches and their wiring
+Cp1b  p1b   0 150f
+Cp2   p2    0 100f                   $ Cf switches, decode
+Cp2b  p2b   0 100f
+Cp1e  p1e   0 30f                    $ top-plate reset
+Cp1eb p1eb  0 30f
+Cpcmp pcmp  0 30f                    $ two comparators' strobe
+
+* --- control ---------------------------------------------------------------
 .control
 set noaskquit
 save v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(pcmp) v(vdd) i(vdd)

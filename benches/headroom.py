@@ -41,8 +41,8 @@ def deck(header, netlist, swing):
 .include {netlist}
 Vdd vdd 0 {{vdd}}
 Ib vdd ibias 20u
-XB ibias vbn vcn vcm vdd 0 bias
-XA vbn vbn voutn voutp vcn 0 0 0 t3 vdd 0 ppfamp
+XB ibias vbn vcn vcnc vcm vdd 0 bias
+XA vbn vbn voutn voutp vcn vcnc 0 0 0 t3 vdd 0 ppfamp
 Vt3 t3 0 {{vdd}}
 Vop voutp ocm {swing}
 Von voutn ocm {-swing}

@@ -73,13 +73,14 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SystemExit("SIGNOFF_DIR is not set: run through signoff")
-    code, _, _ = procedure.run(os.path.join(folder, "trim"),
-                               log=lambda m: print(m, file=sys.stderr))
-    convs = [bench.Conversion(v) for v in levels()]
-    steps = [bench.Conversion(0.4, hold=HOLD), bench.Conversion(-0.4, hold=HOLD)]
+    code, _ = procedure.run(os.path.join(folder, "trim"),
+                            log=lambda m: print(m, file=sys.stderr))
+    convs = [bench.Conversion(v, code=code) for v in levels()]
+    steps = [bench.Conversion(0.4, hold=HOLD, code=code),
+             bench.Conversion(-0.4, hold=HOLD, code=code)]
     sched = bench.Schedule(convs[:8] + [steps[0]] + convs[8:16] + [steps[1]] + convs[16:])
-    w, _ = bench.simulate(sched, code, os.path.join(folder, "job"), "job",
-                          step=bench.STEP_FINE)
+    w, _, _ = bench.simulate(sched, os.path.join(folder, "job"), "job",
+                             step=bench.STEP_FINE)
     rows, worst = [], (0.0, None)
     for c in sched.conversions:
         t_read = c.p2_start + (bench.T_CYCLE - bench.T_P1)

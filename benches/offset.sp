@@ -1,41 +1,64 @@
-sacomp offset: input at which the decision flips, minus the ladder's threshold
-* One sacomp fed by one refladder; reference 0.4 V around vcm = 0.6 V from
-* ideal sources; strobe at 50 MHz (rises at 5 ns + k*20 ns, high 10 ns).
+niala-mdac offset: sacomp input at which the decision flips, minus the ladder's threshold
+* ---------------------------------------------------------------------------
+* offset: untrimmed offset of one sacomp fed by one refladder, through the
+* stage's input and reference pin impedances
+* ---------------------------------------------------------------------------
+* Reference 0.4 V about vcm = 0.6 V, each pin through 10 ohm with 20 pF to
+* ground (the stage's reference pins, as the two-stage bench drives them);
+* inputs through 25 ohm a side (the stage's input pins); strobe at 50 MHz
+* (rises at 5 ns + k*20 ns, high 10 ns).
 * The threshold thp - thn is read from the ladder at the operating point of
 * this run (this sample's own resistors). The differential input is that
 * threshold plus a slow ramp, sampled by each strobe:
-*   pass 1 (coarse): -64 mV to +56 mV over 16 strobes (8 mV a strobe),
-*                    the first a warm-up;
-*   pass 2 (fine):   from 12 mV below the coarse midpoint to 4.5 mV above it
+*   pass 1 (coarse)  -64 mV to +56 mV over 16 strobes (8 mV a strobe), the
+*                    first a warm-up
+*   pass 2 (fine)    from 12 mV below the coarse midpoint to 4.5 mV above it
 *                    over 34 strobes (0.5 mV a strobe), the first three
 *                    warm-up strobes that bring the taps to their steady
-*                    clocked state before the flip.
+*                    clocked state before the flip
 * The flip lies between the last strobe won by outn and the first won by
-* outp; vos is the ramp value midway between them.
-* Every strobe must give exactly one output high (outputs differ), else the
-* run fails and prints no figure.
+* outp; vos_mv is the ramp value midway between them. Every strobe must give
+* exactly one output high (outputs differ), else the run fails and prints no
+* figure.
 
+* --- options ---------------------------------------------------------------
+* reltol 1e-4: with the pins' source resistances 1e-3 stopped offset at
+* fast_cold (timestep too small at rp) and turned sacomp_speed's 0.1 mV
+* decisions back and forth at fast_hot (Design failures, item 29)
+.option reltol=1e-4
+
+* --- parameters ------------------------------------------------------------
 .param vref=0.4 vcm=0.6 tper=20n t0=5n
 .csparam vddc={vdd}
 .csparam tper={tper}
 .csparam t0={t0}
 
-vclk clk 0 pulse(0 {vdd} {t0} 50p 50p 9.95n {tper})
-vrp rp 0 {vcm+vref/2}
-vrn rn 0 {vcm-vref/2}
-xl rp rn thp thn 0 refladder
-* threshold (set from the operating point) and ramp start/slope (per pass)
-vth th 0 0.1
-vst st 0 0
-vsl sl 0 0
+* --- sources ---------------------------------------------------------------
+Vdda  vdda  0 {vdd}
+Vclk  clk   0 pulse(0 {vdd} {t0} 50p 50p 9.95n {tper})
+Vrp   rp_s  0 {vcm+vref/2}
+Vrn   rn_s  0 {vcm-vref/2}
+Rrp   rp_s  rp  10                   $ reference pin impedance
+Rrn   rn_s  rn  10
+Crp   rp    0   20p                  $ reference decoupling at the pin
+Crn   rn    0   20p
+* threshold (set from the operating point) and ramp start/slope (per pass);
 * ramp value at time t: st + sl*t (volts, sl in V/s)
-bip inp 0 v = {vcm} + (v(th) + v(st) + v(sl)*time)/2
-bin inn 0 v = {vcm} - (v(th) + v(st) + v(sl)*time)/2
-vdda vdda 0 {vdd}
-xc inp inn thp thn clk outp outn vdda 0 sacomp
-cp outp 0 10f
-cn outn 0 10f
+Vth   th    0 0.1
+Vst   st    0 0
+Vsl   sl    0 0
+Bip   inp_s 0 v = {vcm} + (v(th) + v(st) + v(sl)*time)/2
+Bin   inn_s 0 v = {vcm} - (v(th) + v(st) + v(sl)*time)/2
+Rinp  inp_s inp 25                   $ input pin impedance
+Rinn  inn_s inn 25
 
+* --- DUT -------------------------------------------------------------------
+Xl    rp    rn    thp  thn 0 refladder
+Xc    inp   inn   thp  thn clk outp outn vdda 0 sacomp
+Cp    outp  0     10f                $ decode load
+Cn    outn  0     10f
+
+* --- control ---------------------------------------------------------------
 .control
 * meas results go to vectors only (> /dev/null): no line of the form
 * "name = number" is printed but the figures

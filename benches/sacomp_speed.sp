@@ -1,68 +1,92 @@
-sacomp speed: decision time at 1 mV and 0.4 V overdrive, mean supply current at 50 MHz
-* Three +0.1 V comparators, each fed by its own refladder (Vref = 0.4 V
-* from ideal sources) around vcm = 0.45, 0.60 and 0.75 V: the window's ends
-* and middle. Each ladder also feeds a -0.1 V comparator (thresholds
-* swapped, same inputs), as in the stage, so the taps see both kicks.
+niala-mdac sacomp_speed: decision time at 1 mV and 0.4 V overdrive, mean supply current at 50 MHz
+* ---------------------------------------------------------------------------
+* sacomp_speed: decision time and supply current of sacomp at three common
+* modes, through the stage's input and reference pin impedances
+* ---------------------------------------------------------------------------
+* Three +0.1 V comparators, each fed by its own refladder (Vref = 0.4 V)
+* around vcm = 0.45, 0.60 and 0.75 V: the window's ends and middle. Each
+* ladder also feeds a -0.1 V comparator (thresholds swapped, same inputs), as
+* in the stage, so the taps see both kicks. The ladder hangs on the stage's
+* reference pins (10 ohm a side, 20 pF to ground at each pin), both
+* comparators on its input pins (25 ohm a side).
 * The strobe rises at 5 ns + k*20 ns and stays high 10 ns; 10 fF on each
-* output. Overdrive is counted from each comparator's own trip point, which
-* is found first with two slow ramps (strobes every 20 ns, as in the
-* offset bench): coarse, 1 mV a strobe over -10..+10 mV around thp - thn,
-* then fine, 0.1 mV a strobe over 2 mV around the coarse flip. Then five
-* strobes at trip + (+1 mV, +1 mV, -1 mV, +0.4 V, -0.4 V): the first warms
-* up, the next four are measured (clk at vdd/2 to the winner at vdd/2).
-* t_dec_ns is the slowest 1 mV decision of the three, t_dec_big_ns the
-* slowest 0.4 V one, i_ua the largest mean vdd current over the four
-* measured strobes. Each measured strobe must find both outputs low at the
-* end of the reset before it, and give the right winner within 9.9 ns with
-* the loser below vdd/2 throughout, else no figure is printed.
+* output. Overdrive is counted from each comparator's own trip point, found
+* first with two slow ramps (strobes every 20 ns, as in the offset bench):
+* coarse, 1 mV a strobe over -10..+10 mV around thp - thn, then fine, 0.1 mV
+* a strobe over 2 mV around the coarse flip. Then five strobes at trip +
+* (+1 mV, +1 mV, -1 mV, +0.4 V, -0.4 V): the first warms up, the next four
+* are measured (clk at vdd/2 to the winner at vdd/2).
+*   t_dec_ns      slowest 1 mV decision of the three
+*   t_dec_big_ns  slowest 0.4 V decision
+*   i_ua          largest mean vdd current over the four measured strobes
+* Each measured strobe must find both outputs low at the end of the reset
+* before it, and give the right winner within 9.9 ns with the loser below
+* vdd/2 throughout, else no figure is printed.
 
+* --- options ---------------------------------------------------------------
+* reltol 1e-4: with the pins' source resistances 1e-3 stopped offset at
+* fast_cold (timestep too small at rp) and turned sacomp_speed's 0.1 mV
+* decisions back and forth at fast_hot (Design failures, item 29)
+.option reltol=1e-4
+
+* --- parameters ------------------------------------------------------------
 .param vref=0.4 tper=20n t0=5n
 .csparam vddc={vdd}
 .csparam tper={tper}
 .csparam t0={t0}
 
-vclk clk 0 pulse(0 {vdd} {t0} 50p 50p 9.95n {tper})
+* --- sources ---------------------------------------------------------------
+Vclk  clk   0 pulse(0 {vdd} {t0} 50p 50p 9.95n {tper})
 * measured pattern (zero during the ramps), switched mid-reset
-vpat pat 0 pwl(0 1m 38n 1m 39n -1m 58n -1m 59n 0.4 78n 0.4 79n -0.4)
-ven en 0 0
+Vpat  pat   0 pwl(0 1m 38n 1m 39n -1m 58n -1m 59n 0.4 78n 0.4 79n -0.4)
+Ven   en    0 0
+* ramp start: held at st_k during the warm-up strobes
+Vtw   tw    0 0
 
+* --- DUT: comparator cell --------------------------------------------------
 * comparator k: threshold th_k (from the operating point), ramp st_k +
-* sl_k*max(time - tw, 0) (held at st_k during the warm-up strobes), plus
-* the pattern when en = 1
-vtw tw 0 0
+* sl_k*max(time - tw, 0), plus the pattern when en = 1
 .subckt cmpcell clk th st sl tw en pat outp outn thp thn vddk vcm=0.6
-vrp rp 0 {vcm+0.2}
-vrn rn 0 {vcm-0.2}
-xl rp rn thp thn 0 refladder
-bip inp 0 v = {vcm} + (v(th) + v(st) + v(sl)*max(time - v(tw), 0) + v(en)*v(pat))/2
-bin inn 0 v = {vcm} - (v(th) + v(st) + v(sl)*max(time - v(tw), 0) + v(en)*v(pat))/2
-xc inp inn thp thn clk outp outn vddk 0 sacomp
-cp outp 0 10f
-cn outn 0 10f
+Vrp   rp_s  0 {vcm+0.2}
+Vrn   rn_s  0 {vcm-0.2}
+Rrp   rp_s  rp  10                   $ reference pin impedance
+Rrn   rn_s  rn  10
+Crp   rp    0   20p                  $ reference decoupling at the pin
+Crn   rn    0   20p
+Bip   inp_s 0 v = {vcm} + (v(th) + v(st) + v(sl)*max(time - v(tw), 0) + v(en)*v(pat))/2
+Bin   inn_s 0 v = {vcm} - (v(th) + v(st) + v(sl)*max(time - v(tw), 0) + v(en)*v(pat))/2
+Rinp  inp_s inp 25                   $ input pin impedance
+Rinn  inn_s inn 25
+Xl    rp    rn    thp  thn 0 refladder
+Xc    inp   inn   thp  thn clk outp  outn  vddk 0 sacomp
+Cp    outp  0     10f                $ decode load
+Cn    outn  0     10f
 * the stage's -0.1 V comparator on the same taps (thresholds swapped), on
 * its own supply: it kicks the taps as in the stage
-vddm vddm 0 {vdd}
-xm inp inn thn thp clk outpm outnm vddm 0 sacomp
-cpm outpm 0 10f
-cnm outnm 0 10f
+Vddm  vddm  0 {vdd}
+Xm    inp   inn   thn  thp clk outpm outnm vddm 0 sacomp
+Cpm   outpm 0     10f
+Cnm   outnm 0     10f
 .ends cmpcell
 
-vth1 th1 0 0.1
-vst1 st1 0 0
-vsl1 sl1 0 0
-vdd1 vdd1 0 {vdd}
-x1 clk th1 st1 sl1 tw en pat outp1 outn1 thp1 thn1 vdd1 cmpcell vcm=0.45
-vth2 th2 0 0.1
-vst2 st2 0 0
-vsl2 sl2 0 0
-vdd2 vdd2 0 {vdd}
-x2 clk th2 st2 sl2 tw en pat outp2 outn2 thp2 thn2 vdd2 cmpcell vcm=0.60
-vth3 th3 0 0.1
-vst3 st3 0 0
-vsl3 sl3 0 0
-vdd3 vdd3 0 {vdd}
-x3 clk th3 st3 sl3 tw en pat outp3 outn3 thp3 thn3 vdd3 cmpcell vcm=0.75
+* --- DUT: three common modes -----------------------------------------------
+Vth1  th1   0 0.1
+Vst1  st1   0 0
+Vsl1  sl1   0 0
+Vdd1  vdd1  0 {vdd}
+X1    clk   th1 st1 sl1 tw en pat outp1 outn1 thp1 thn1 vdd1 cmpcell vcm=0.45
+Vth2  th2   0 0.1
+Vst2  st2   0 0
+Vsl2  sl2   0 0
+Vdd2  vdd2  0 {vdd}
+X2    clk   th2 st2 sl2 tw en pat outp2 outn2 thp2 thn2 vdd2 cmpcell vcm=0.60
+Vth3  th3   0 0.1
+Vst3  st3   0 0
+Vsl3  sl3   0 0
+Vdd3  vdd3  0 {vdd}
+X3    clk   th3 st3 sl3 tw en pat outp3 outn3 thp3 thn3 vdd3 cmpcell vcm=0.75
 
+* --- control ---------------------------------------------------------------
 .control
 * meas results go to vectors only (> /dev/null): no line of the form
 * "name = number" is printed but the figures

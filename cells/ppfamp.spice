@@ -35,7 +35,7 @@
 *   bench gres).
 *
 * Device sizes (typ, 0.40 mA a side):
-.subckt ppfamp inp inn outp outn vcn t0 t1 t2 t3 vdd vss
+.subckt ppfamp inp inn outp outn vcn vcnc t0 t1 t2 t3 vdd vss
 .param LRA=970u LR2=195u LRT=52u
 * input pair: gmn about 4 mS typ, 3.3 mS slow_hot at 0.4 mA; L = 0.4 um for
 * gm/gds about 25 with Cgg about 75 fF (feedback factor about 0.4).
@@ -65,10 +65,21 @@ XMP2 outn ta vdd vdd sg13_lv_pmos w=80u l=0.3u ng=16
 XRAP outp ta vss rsil w=0.5u l={LRA}
 XRAN outn tb vss rsil w=0.5u l={LRA}
 XR2 ta tb vss rsil w=0.5u l={LR2}
-XRT0 ta s0 vss rhigh w=0.5u l={LRT} m=1
-XRT1 ta s1 vss rhigh w=0.5u l={LRT} m=2
-XRT2 ta s2 vss rhigh w=0.5u l={LRT} m=4
-XRT3 ta s3 vss rhigh w=0.5u l={LRT} m=8
+XRT0  ta s0 vss rhigh w=0.5u l={LRT}
+XRT1a ta s1 vss rhigh w=0.5u l={LRT}
+XRT1b ta s1 vss rhigh w=0.5u l={LRT}
+XRT2a ta s2 vss rhigh w=0.5u l={LRT}
+XRT2b ta s2 vss rhigh w=0.5u l={LRT}
+XRT2c ta s2 vss rhigh w=0.5u l={LRT}
+XRT2d ta s2 vss rhigh w=0.5u l={LRT}
+XRT3a ta s3 vss rhigh w=0.5u l={LRT}
+XRT3b ta s3 vss rhigh w=0.5u l={LRT}
+XRT3c ta s3 vss rhigh w=0.5u l={LRT}
+XRT3d ta s3 vss rhigh w=0.5u l={LRT}
+XRT3e ta s3 vss rhigh w=0.5u l={LRT}
+XRT3f ta s3 vss rhigh w=0.5u l={LRT}
+XRT3g ta s3 vss rhigh w=0.5u l={LRT}
+XRT3h ta s3 vss rhigh w=0.5u l={LRT}
 XST0 s0 t0b t0 tb vdd vss ppfamp_tg w=1u
 XST1 s1 t1b t1 tb vdd vss ppfamp_tg w=2u
 XST2 s2 t2b t2 tb vdd vss ppfamp_tg w=4u
@@ -84,8 +95,10 @@ XCAN tb outn cap_cmim w=6.6u l=6.6u
 * with vdd - vcn (long PMOS, gate on the ground-referred vcn), so at the fast,
 * 1.32 V corners the net tap current reverses and lowers the common mode.
 * The two keep the output common mode inside 0.45 to 0.75 V.
-XTA ta vcn vss vss sg13_lv_nmos w=1.4u l=2u
-XTB tb vcn vss vss sg13_lv_nmos w=1.4u l=2u
+XTA  nta vcn  vss vss sg13_lv_nmos w=1.4u l=2u
+XTB  ntb vcn  vss vss sg13_lv_nmos w=1.4u l=2u
+XTAC ta  vcnc nta vss sg13_lv_nmos w=1.4u l=0.5u
+XTBC tb  vcnc ntb vss sg13_lv_nmos w=1.4u l=0.5u
 XUA ta vcn vdd vdd sg13_lv_pmos w=2.6u l=2u
 XUB tb vcn vdd vdd sg13_lv_pmos w=2.6u l=2u
 * trim bit complements (static inputs): minimum inverters

@@ -1,23 +1,30 @@
-"""The two-stage bench of niala-mdac: deck writer, ngspice runner and readers.
+"""The two-stage bench of niala-mdac: netlist, transient deck, runner, readers.
 
-Every transient of the stage that the trim procedure and the job bench run
-is made here, so that both measure the same circuit:
+Every simulation of the whole stage that the trim procedure and the job
+bench run is built here, from one netlist (circuit()), so that the
+transient and the small-signal decks (trim/smallsig.py) hold the same
+instances in the same order and so the same mismatch draw:
 
 * the stage under test (mdac_stage, cells/mdac_stage.spice) clocked by the
   bench clock clk (50 MHz, high = sample);
 * its load, a second mdac_stage clocked on the inverted clock, trim at the
-  middle code (1000), its outputs loaded by 0.6 pF each, on a supply source
-  of its own so that no figure counts its current (review F5);
-* the differential input and the 0.4 V reference built around the stage's
-  own vcm pin by controlled sources, as an ADC driver follows its
-  converter's VCM pin (the load's reference around the load's vcm);
+  middle code (1000), its outputs loaded by 0.6 pF each, on a supply of its
+  own so that no figure counts its current (review F5);
+* the driver: input, references and clock with their source impedances
+  (25 ohm a side for the input, 10 ohm a side with 20 pF of decoupling for
+  the references, 50 ohm for the clock with 50 ps edges), built around the
+  stage's own vcm pin as an ADC driver follows its converter's VCM pin:
+  behavioural sources referred to ground that read vcm and draw nothing
+  from it;
 * 20 uA bias currents from each stage's supply.
 
 A conversion is one clock cycle: p1 while clk is high (10 ns), p2 while it
 is low. A conversion may hold p2 longer (the clock stays low), so that the
-residue can be read both at the normal end of p2 and after a long hold
-(review case on the sign of a0). The first cycles carry no input while the
-supplies ramp and the bias settles.
+residue can be read both at the normal end of p2 and after a long hold.
+Each conversion carries its own trim code: the trim sources step early in
+its p1, while the amplifier's outputs are shorted, so one transient measures
+several codes after one warm-up (review R5). The first cycles carry no
+input while the supplies ramp and the bias settles.
 
 The models, corner and mismatch seed come from signoff's header
 ($SIGNOFF_HEADER), the cells from its netlist ($SIGNOFF_NETLIST); the top
@@ -31,9 +38,24 @@ from dataclasses import dataclass, field
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 T_CYCLE = 20e-9          # 50 MS/s
 T_P1 = 10e-9             # clock high (sample) in every cycle
-WARM_CYCLES = 2          # supply ramp, bias and vcm settling
+P2_NORMAL = T_CYCLE - T_P1
+WARM_CYCLES = 4          # supply ramp and bias start-up: vcn within 1 mV
+                         # after 55 ns from rest (typ, slow_cold)
 VREF = 0.4               # vrefp - vrefn, from the bench
 RAMP = 2e-9              # supply ramp at the start
+EDGE = 50e-12            # clock edges
+TRIM_AT = 0.5e-9         # trim step this long after p1 starts
+MID_CODE = 8             # 1000, the reset value of the trim register
+
+# driver impedances
+R_IN = 25                # ohm, input, each side
+R_REF = 10               # ohm, references, each side
+C_REF = "20p"            # reference decoupling at the stage's pins
+R_CLK = 50               # ohm, clock
+
+# the mismatch fingerprint: a device of a cell that stays schematic (the
+# bias diode), since extraction renumbers the devices of drawn cells (R3)
+FINGERPRINT = "@n.xdut.xbias.xmd.nsg13_lv_nmos[delvto]"
 
 # nodes every reader needs; names as in cells/mdac_stage.spice
 SAVED = ["voutp", "voutn", "xdut.vxp", "xdut.vxn", "dh", "dl", "clk",
@@ -44,14 +66,83 @@ class BenchError(RuntimeError):
     """A simulation that did not run to its end, or a reading that failed."""
 
 
+def trim_bits(code):
+    return [(code >> i) & 1 for i in range(4)]
+
+
+def is_mismatch_sample(header):
+    """True when signoff's header loads the mismatch model sections."""
+    with open(header) as f:
+        return any(l.startswith(".lib") and "_mismatch" in l for l in f)
+
+
+def circuit(header, netlist, load=True):
+    """The netlist shared by every deck of the two-stage bench: includes, the
+    stage under test, its load and the driver's source impedances. Decks add
+    their sources (nodes vinp_s, vinn_s, vrefp_s, vrefn_s, lrefp_s, lrefn_s,
+    clk_s, clkn_s, t0..t3, vdd, vddl, ibias, libias) and analyses. The load
+    comes after the stage under test, so that leaving it out (load=False, a
+    DC deck where it carries no current) keeps the stage's mismatch draw."""
+    ld = f"""XLD  voutp voutn lop lon lrefp lrefn lvcm libias clkn lt0 lt1 lt2 lt3 ldh ldl vddl 0 mdac_stage
+Clop lop 0 0.6p
+Clon lon 0 0.6p
+Rlrp lrefp_s lrefp {R_REF}
+Rlrn lrefn_s lrefn {R_REF}
+Clrp lrefp 0 {C_REF}
+Clrn lrefn 0 {C_REF}
+Rclkn clkn_s clkn {R_CLK}
+* load's trim: the middle code
+Vlt0 lt0 0 0
+Vlt1 lt1 0 0
+Vlt2 lt2 0 0
+Vlt3 lt3 0 {{vdd}}
+""" if load else ""
+    return f"""* --- includes ---
+.include {header}
+.include {netlist}
+.include {ROOT}/cells/mdac_stage.spice
+* --- stage under test, then its load (a copy on the inverted clock) ---
+XDUT vinp vinn voutp voutn vrefp vrefn vcm ibias clk t0 t1 t2 t3 dh dl vdd 0 mdac_stage
+{ld}* --- driver impedances ---
+Rinp vinp_s  vinp  {R_IN}
+Rinn vinn_s  vinn  {R_IN}
+Rrp  vrefp_s vrefp {R_REF}
+Rrn  vrefn_s vrefn {R_REF}
+Crp  vrefp 0 {C_REF}
+Crn  vrefn 0 {C_REF}
+Rclk clk_s  clk  {R_CLK}
+"""
+
+
+def driver_refs(load=True):
+    """References about each stage's vcm pin, drawing nothing from it."""
+    ld = f"""Blrp lrefp_s 0 V = v(lvcm) + {VREF / 2}
+Blrn lrefn_s 0 V = v(lvcm) - {VREF / 2}
+""" if load else ""
+    return f"""Brp vrefp_s 0 V = v(vcm) + {VREF / 2}
+Brn vrefn_s 0 V = v(vcm) - {VREF / 2}
+{ld}"""
+
+
 @dataclass
 class Conversion:
     vin: float              # differential input, V
     hold: float = 0.0       # extra p2 time, s (clock held low)
     kick: bool = False      # full-scale differential kick during the hold
     kick_at: float = 5e-9   # kick this long after the normal end of p2
+    code: int = MID_CODE    # trim code during this conversion
     start: float = 0.0      # set by Schedule: start of p1
     p2_start: float = 0.0   # set by Schedule: clock fall
+
+    @property
+    def t_normal(self):
+        """The normal end of p2, where the next stage samples."""
+        return self.p2_start + P2_NORMAL
+
+    @property
+    def t_hold(self):
+        """The end of the hold (0.2 ns before the clock rises again)."""
+        return self.p2_start + P2_NORMAL + self.hold - 0.2e-9
 
 
 @dataclass
@@ -61,6 +152,8 @@ class Schedule:
     edges: list = field(default_factory=list)   # (t, level) of clk
 
     def __post_init__(self):
+        if not self.conversions:
+            raise BenchError("a schedule needs at least one conversion")
         t = WARM_CYCLES * T_CYCLE
         self.edges = []
         for k in range(WARM_CYCLES):
@@ -74,13 +167,10 @@ class Schedule:
 
     def pwl_clock(self, inverted=False):
         """Clock as PWL: 50 ps edges at the listed times."""
-        pts = []
-        level0 = self.edges[0][1]
-        pts.append((0.0, level0))
+        pts = [(0.0, self.edges[0][1])]
         for (t, lvl) in self.edges[1:]:
-            prev = pts[-1][1]
-            pts.append((t, prev))
-            pts.append((t + 50e-12, lvl))
+            pts.append((t, pts[-1][1]))
+            pts.append((t + EDGE, lvl))
         pts.append((self.t_end, pts[-1][1]))
         if inverted:
             pts = [(t, 1 - v) for (t, v) in pts]
@@ -95,6 +185,20 @@ class Schedule:
         pts.append((self.t_end, pts[-1][1]))
         return " ".join(f"{t * 1e9:.4f}n {v:.6f}" for t, v in pts)
 
+    def pwl_trim(self, bit):
+        """Trim bit as PWL (in units of vdd): the first conversion's code from
+        the start, each next code TRIM_AT into its p1."""
+        level = trim_bits(self.conversions[0].code)[bit]
+        pts = [(0.0, level)]
+        for c in self.conversions[1:]:
+            new = trim_bits(c.code)[bit]
+            if new != level:
+                t0 = c.start + TRIM_AT
+                pts += [(t0, level), (t0 + EDGE, new)]
+                level = new
+        pts.append((self.t_end, level))
+        return " ".join(f"{t * 1e9:.4f}n {{{v}*vdd}}" for t, v in pts)
+
     def pwl_kick(self):
         """A 1 ns, 0.4 mA differential current pulse kick_at after the normal
         end of each kicked p2: it moves the residue by about 0.4 V, beyond
@@ -102,15 +206,11 @@ class Schedule:
         pts = [(0.0, 0.0)]
         for c in self.conversions:
             if c.kick:
-                t0 = c.p2_start + (T_CYCLE - T_P1) + c.kick_at
+                t0 = c.t_normal + c.kick_at
                 pts += [(t0, 0.0), (t0 + 0.1e-9, 0.4e-3),
                         (t0 + 1.0e-9, 0.4e-3), (t0 + 1.1e-9, 0.0)]
         pts.append((self.t_end, 0.0))
         return " ".join(f"{t * 1e9:.4f}n {v:.6g}" for t, v in pts)
-
-
-def trim_bits(code):
-    return [(code >> i) & 1 for i in range(4)]
 
 
 # Time step of the transients. The trim reads settled levels: 0.25 ns and
@@ -121,54 +221,39 @@ STEP_TRIM = "0.25n"
 STEP_FINE = "0.1n"
 
 
-def deck(schedule, code, header, netlist, title="niala-mdac two-stage bench",
+def deck(schedule, header, netlist, title="niala-mdac two-stage bench",
          extra_save=(), step=STEP_TRIM, options=None):
-    """The deck text for one transient at one trim code."""
+    """The transient deck of a schedule."""
     if options is None:
         options = ".option trtol=10" if step == STEP_TRIM else ""
-    b = trim_bits(code)
     save = " ".join(f"v({n})" for n in list(SAVED) + list(extra_save))
+    trims = "\n".join(f"Vt{b} t{b} 0 PWL({schedule.pwl_trim(b)})" for b in range(4))
     return f"""{title}
-.include {header}
-.include {netlist}
-.include {ROOT}/cells/mdac_stage.spice
-* supplies ramp from zero: the stage's bootstrapped and latching nodes have
-* no unique operating point, so the transient starts from rest (uic)
-Vdd vdd 0 PWL(0 0 {RAMP * 1e9}n {{vdd}})
+{circuit(header, netlist)}
+* --- sources ---
+* supplies ramp from zero: the bootstrapped and latching nodes have no
+* unique operating point, so the transient starts from rest; the bias
+* currents follow once the supplies are half way up
+Vdd  vdd  0 PWL(0 0 {RAMP * 1e9}n {{vdd}})
 Vddl vddl 0 PWL(0 0 {RAMP * 1e9}n {{vdd}})
-* bias currents ramp with the supplies
-Ib vdd ibias PWL(0 0 {RAMP * 1e9}n 20u)
-Ibl vddl libias PWL(0 0 {RAMP * 1e9}n 20u)
-Vclk clk 0 PWL({schedule.pwl_clock()})
-Vclkn clkn 0 PWL({schedule.pwl_clock(inverted=True)})
-* input and reference about the stage's vcm pin
+Ib   vdd  ibias  PWL(0 0 {RAMP * 0.5e9}n 0 {RAMP * 1.5e9}n 20u)
+Ibl  vddl libias PWL(0 0 {RAMP * 0.5e9}n 0 {RAMP * 1.5e9}n 20u)
+Vclk  clk_s  0 PWL({schedule.pwl_clock()})
+Vclkn clkn_s 0 PWL({schedule.pwl_clock(inverted=True)})
 Vd vd 0 PWL({schedule.pwl_input()})
-Evp vinp vcm vd 0 1
-Evn vinn vcm vd 0 -1
-Vr vr 0 {VREF / 2}
-Erp vrefp vcm vr 0 1
-Ern vrefn vcm vr 0 -1
-Elrp lrefp lvcm vr 0 1
-Elrn lrefn lvcm vr 0 -1
-* trim code (t0 LSB): sources, so that a code changes no random draw
-Vt0 t0 0 {{{b[0]}*vdd}}
-Vt1 t1 0 {{{b[1]}*vdd}}
-Vt2 t2 0 {{{b[2]}*vdd}}
-Vt3 t3 0 {{{b[3]}*vdd}}
-XDUT vinp vinn voutp voutn vrefp vrefn vcm ibias clk t0 t1 t2 t3 dh dl vdd 0 mdac_stage
-* load: a copy of the stage on the inverted clock, middle trim code
-XLD voutp voutn lop lon lrefp lrefn lvcm libias clkn 0 0 0 vddl ldh ldl vddl 0 mdac_stage
-Clop lop 0 0.6p
-Clon lon 0 0.6p
+Bvp vinp_s 0 V = v(vcm) + v(vd)
+Bvn vinn_s 0 V = v(vcm) - v(vd)
+{driver_refs()}{trims}
 * differential kick for the latch check (zero outside kicked holds)
 Ik voutn voutp PWL({schedule.pwl_kick()})
+* --- control ---
 {options}
 .tran {step} {schedule.t_end * 1e9:.3f}n uic
 .control
 save {save} i(vdd)
 run
 wrdata wave.txt {save} i(vdd)
-let fp = @n.xdut.xamp.xm1.nsg13_lv_nmos[delvto]
+let fp = {FINGERPRINT}
 echo FINGERPRINT $&fp
 .endc
 .end
@@ -176,7 +261,7 @@ echo FINGERPRINT $&fp
 
 
 def run_ngspice(text, folder, name):
-    """Run one deck in its own folder; the waveform must reach its end."""
+    """Run one deck in its own folder; return its output."""
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as f:
@@ -187,6 +272,20 @@ def run_ngspice(text, folder, name):
     with open(os.path.join(folder, name + ".log"), "w") as f:
         f.write(r.stdout + r.stderr)
     return r.stdout + r.stderr
+
+
+def check_log(log, name):
+    """Any ngspice error voids a run."""
+    for line in log.splitlines():
+        if line.lower().startswith("error"):
+            raise BenchError(f"{name}: ngspice: {line}")
+
+
+def fingerprint(log, name):
+    fp = [l.split()[1] for l in log.splitlines() if l.startswith("FINGERPRINT")]
+    if len(fp) != 1:
+        raise BenchError(f"{name}: no mismatch fingerprint in the log")
+    return fp[0]
 
 
 class Wave:
@@ -229,25 +328,30 @@ class Wave:
 RETRY_OPTIONS = ".option reltol=1e-4"
 
 
-def simulate(schedule, code, folder, name, extra_save=(), step=STEP_TRIM):
-    """One transient; repeated once with tighter settings if it stops early."""
+def simulate(schedule, folder, name, extra_save=(), step=STEP_TRIM):
+    """One transient; repeated once with tighter settings if it stops early.
+    Returns (wave, log, fingerprint)."""
     try:
-        return _simulate(schedule, code, folder, name, extra_save, step, None)
+        return _simulate(schedule, folder, name, extra_save, step, None)
     except BenchError as first:
         if "stopped at" not in str(first) and "no waveform" not in str(first):
             raise
-        w, log = _simulate(schedule, code, folder, name + "_retry", extra_save,
-                           STEP_FINE, RETRY_OPTIONS)
-        return w, log
+        return _simulate(schedule, folder, name + "_retry", extra_save,
+                         STEP_FINE, RETRY_OPTIONS)
 
 
-def _simulate(schedule, code, folder, name, extra_save, step, options):
+def signoff_files():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set: "
                          "run through signoff (signoff sim ... or signoff run)")
-    text = deck(schedule, code, header, netlist, extra_save=extra_save, step=step,
+    return header, netlist
+
+
+def _simulate(schedule, folder, name, extra_save, step, options):
+    header, netlist = signoff_files()
+    text = deck(schedule, header, netlist, extra_save=extra_save, step=step,
                 options=options)
     wave = os.path.join(folder, "wave.txt")
     if os.path.exists(wave):
@@ -260,7 +364,5 @@ def _simulate(schedule, code, folder, name, extra_save, step, options):
     if w.t[-1] < schedule.t_end * (1 - 1e-6):
         raise BenchError(f"{name}: the transient stopped at {w.t[-1]:.3e} s of "
                          f"{schedule.t_end:.3e} s (see {name}.log)")
-    for line in log.splitlines():
-        if line.lower().startswith("error"):
-            raise BenchError(f"{name}: ngspice: {line}")
-    return w, log
+    check_log(log, name)
+    return w, log, fingerprint(log, name)

@@ -1,170 +1,254 @@
 """Foreground trim procedure of niala-mdac (the simulation side).
 
 At the operating condition (the corner and mismatch sample that signoff
-sets), step the amplifier's trim code from 0 (least positive feedback)
-upwards. Each code is one transient of the two-stage bench (trim/bench.py)
-with two conversions, vin_a = 0.20 V and vin_b = 0.35 V (both D = +1, at
-least 100 mV from a threshold: review F7), each holding p2 longer:
+sets), find the trim code of the amplifier whose interstage gain is
+nearest 2 among the codes below the first invalid one (trim/select.py).
 
-* the interstage gain is read at the normal end of p2 (the clock edge that
-  would end p2), where the next stage samples;
-* the signed open-loop gain chord a0 = -d(vres)/d(vx) between the two
-  inputs is read at the end of the holds (review case on over-cancelled
-  codes: at the end of a normal p2 the settling error still present at vx
-  can make a negative a0 read positive). The holds are HOLD long; when vx
-  still moves over their last 2 ns by more than SETTLED of the chord (codes
-  next to cancellation, where the chord is tens of uV), the code is
-  simulated again with LONG_HOLD; if its sign is still not settled, the code
-  counts as invalid (its a0 is not known to be positive).
+1. Estimate: the amplifier alone with its bias (trim/prescan.py) gives the
+   sign of g_res at each code; its first code with g_res <= 0 is an
+   estimate c of where the cancellation lies.
+2. One transient of the two-stage bench (trim/bench.py) measures the codes
+   c - 1 .. c + 1 after one warm-up, the trim sources stepping early in
+   each code's first p1 (review R5). Each code is two conversions, vin_a =
+   0.20 V and vin_b = 0.35 V (both D = +1, at least 100 mV from a
+   threshold: review F7), each with p2 held HOLD longer: the gain is read
+   at the normal end of p2 (where the next stage samples), the signed chord
+   a0 = -d(vres)/d(vx) between the two settled residues (0 and 0.3 V, the
+   large signal) after the holds. A chord whose top plates still move over
+   the last 2 ns by more than SETTLED of its d(vx) is not settled.
+3. The small-signal open-loop gain a0_ss at each code's own operating point
+   (review R1) comes from trim/smallsig.py: the transient's levels at the
+   end of the hold at vin_a (residue near zero) held in a DC deck of the
+   same netlist, op and ac at 10 kHz. A transient's step response does not
+   give it: near cancellation the loop keeps a slow component of about
+   1/(A*beta) of the step, and at typ, code 7, the top plates drift 5 uV
+   for tens of ns after the hold (a 10 mV local step read +1924 where the
+   operating point reads -3350). The small signal is taken from the top
+   code down, over the codes whose chord is positive or unsettled, until
+   it is positive (below cancellation it stays positive: the codes below
+   take no part unless select.next_codes() asks for them). A code whose
+   chord is not settled but whose small-signal gain is positive is
+   measured again with LONG_HOLD, and counts as invalid if it still is not
+   settled.
+4. select.next_codes() names any code still missing; a code measured in a
+   transient gets its small signal, any other one more transient (with its
+   neighbour further out), on the same sample, up to MAX_ROUNDS
+   transients. select.select_code() picks the code; code 0 or 15 chosen,
+   or code 0 invalid, is a failure (the trim range is exhausted).
 
-The trim code is set by four DC sources in an otherwise identical deck with
-the same mismatch seed, so every code is measured on the same sample; a
-device's delvto is read at every code and must not change.
-
-trim/select.py decides: stop at the first code that rails or whose a0 is
-not positive, and pick the valid code whose gain is nearest 2; code 0 or 15
-chosen is a failure (trim range exhausted).
-
-At the chosen code one more transient gives the latch check (a full-scale
-differential kick during a long hold at vin_b: the residue must come back)
-and the top-plate levels at vin_a for the loop-gain analysis.
+The trim code is set by sources in otherwise identical decks with the same
+mismatch seed, so every code and every deck is measured on the same
+sample; the bias diode's delvto is read from each deck and must not
+change.
 """
 
 import math
 import os
 
-from . import bench
-from .select import Measurement, TrimError, gain, select_code, should_stop
+from . import bench, prescan, smallsig
+from .select import (RAIL_V, Measurement, TrimError, gain, next_codes,
+                     select_code)
 
 VIN_A, VIN_B = 0.20, 0.35
-HOLD = 10e-9             # p2 held this much past its normal end
-LONG_HOLD = 40e-9        # retry for codes whose a0 has not settled
-SETTLED = 0.1            # vx moves less than this share of the chord (2 ns)
-KICK_AT = 10e-9          # kick this long after the normal end of p2
-KICK_HOLD = 30e-9        # and hold this long in all (latch run)
+HOLD = 10e-9             # settling hold before each reading
+LONG_HOLD = 40e-9        # retry for codes whose chord has not settled
+SETTLED = 0.1            # top plates move less than this share of d(vx) (2 ns)
+WINDOW = (-1, 1)         # codes c-1 .. c+1 around the estimate c
+MAX_ROUNDS = 4           # transients a trim, retries included
+KICK_AT = 10e-9          # latch run: kick this long after the normal end of p2
+KICK_HOLD = 30e-9        # and hold this long in all
 LATCH_V = 5e-3           # residue back within 5 mV of its pre-kick value
-MID_CODE = 8             # 1000, the reset value of the trim register
-P2_NORMAL = bench.T_CYCLE - bench.T_P1
 
 
 class CodeResult:
-    """Readings of one code's transient (conversions at vin_a and vin_b)."""
+    """Readings of one code's two conversions; a0_ss is set later."""
 
-    def __init__(self, code, w, conv_a, conv_b):
-        self.code = code
-        tn_a = conv_a.p2_start + P2_NORMAL
-        tn_b = conv_b.p2_start + P2_NORMAL
-        th_a = tn_a + conv_a.hold - 0.2e-9
-        th_b = tn_b + min(conv_b.hold, KICK_AT if conv_b.kick else conv_b.hold) - 0.2e-9
-        self.vres_a, self.vres_b = w.vres(tn_a), w.vres(tn_b)
-        self.d_a, self.d_b = w.decision(tn_a - 1e-9), w.decision(tn_b - 1e-9)
-        self.hold_a, self.hold_b = w.vres(th_a), w.vres(th_b)
-        self.vx_a, self.vx_b = w.vx(th_a), w.vx(th_b)
-        self.moving = max(abs(w.vx(th_a) - w.vx(th_a - 2e-9)),
-                          abs(w.vx(th_b) - w.vx(th_b - 2e-9)))
-        dvx = self.vx_b - self.vx_a
-        if abs(self.hold_a) >= 0.5 or abs(self.hold_b) >= 0.5 or dvx == 0:
-            self.a0 = math.nan        # railed after the hold: no chord
-        else:
-            self.a0 = -(self.hold_b - self.hold_a) / dvx
-        self.settled = math.isnan(self.a0) or self.moving <= SETTLED * abs(dvx)
+    def __init__(self, w, conv_a, conv_b, levels=()):
+        self.code = conv_a.code
         self.hold = conv_a.hold
-        # top-plate levels after the hold at vin_a (residue near zero),
-        # where the loop-gain analysis holds the top plates
-        self.vxp_dc = w.at("xdut.vxp", th_a)
-        self.vxn_dc = w.at("xdut.vxn", th_a)
-        self.vcm_dc = w.at("vcm", th_a)
-        self.ocm_dc = (w.at("voutp", th_a) + w.at("voutn", th_a)) / 2
+        ta, tb = conv_a.t_hold, conv_b.t_hold
+        self.vres_a, self.vres_b = w.vres(conv_a.t_normal), w.vres(conv_b.t_normal)
+        self.d_a = w.decision(conv_a.t_normal - 1e-9)
+        self.d_b = w.decision(conv_b.t_normal - 1e-9)
+        ra, rb = w.vres(ta), w.vres(tb)
+        xa, xb = w.vx(ta), w.vx(tb)
+        moving = max(abs(w.vx(t) - w.vx(t - 2e-9)) for t in (ta, tb))
+        dvx = xb - xa
+        if abs(ra) >= RAIL_V or abs(rb) >= RAIL_V or dvx == 0:
+            self.a0, self.settled = math.nan, True     # railed: no chord
+        else:
+            self.a0 = -(rb - ra) / dvx
+            self.settled = moving <= SETTLED * abs(dvx)
+        self.a0_ss = None
+        # the operating point at the end of the hold at vin_a
+        self.levels = {n: w.at(n, ta) for n in levels}
+        self.levels.update(vres=ra, ocm=(w.at("voutp", ta) + w.at("voutn", ta)) / 2,
+                           voutp=w.at("voutp", ta), voutn=w.at("voutn", ta))
         self.latch = None
         if conv_b.kick:
-            te_b = tn_b + conv_b.hold - 0.2e-9
-            self.after_kick = w.vres(te_b)
-            self.latch = int(abs(self.after_kick - self.hold_b) > LATCH_V)
+            th = conv_b.t_normal + conv_b.kick_at - 0.2e-9
+            self.latch = int(abs(w.vres(tb) - w.vres(th)) > LATCH_V)
+
+    def chord_positive(self):
+        """The chord allows the code (positive, or not settled yet)."""
+        return not math.isnan(self.a0) and (self.a0 > 0 or not self.settled)
 
     def measurement(self):
-        """The record select.py judges; an unsettled sign is not positive."""
+        """The record select.py judges; an unsettled chord or a small signal
+        not measured is not positive."""
         a0 = self.a0 if self.settled else math.nan
+        a0_ss = math.nan if self.a0_ss is None else self.a0_ss
         return Measurement(code=self.code, vin_a=VIN_A, vin_b=VIN_B,
                            vres_a=self.vres_a, vres_b=self.vres_b,
-                           d_a=self.d_a, d_b=self.d_b, a0=a0)
+                           d_a=self.d_a, d_b=self.d_b, a0=a0, a0_ss=a0_ss)
 
 
-def schedule(hold=HOLD, kick=False):
-    return bench.Schedule([
-        bench.Conversion(VIN_A, hold=hold),
-        bench.Conversion(VIN_B, hold=KICK_HOLD if kick else hold, kick=kick,
-                         kick_at=KICK_AT)])
+def conversions(code, hold=HOLD, kick=False):
+    """The two conversions of one code."""
+    return [bench.Conversion(VIN_A, hold=hold, code=code),
+            bench.Conversion(VIN_B, hold=KICK_HOLD if kick else hold, kick=kick,
+                             kick_at=KICK_AT, code=code)]
 
 
-def _transient(code, folder, name, hold=HOLD, kick=False, extra_save=()):
-    s = schedule(hold, kick)
-    w, log = bench.simulate(s, code, os.path.join(folder, name), "trim",
-                            extra_save=extra_save)
-    r = CodeResult(code, w, s.conversions[0], s.conversions[1])
-    th_a = s.conversions[0].p2_start + P2_NORMAL + s.conversions[0].hold - 0.2e-9
-    r.boosted = {n: w.at(n, th_a) for n in extra_save}
-    fp = [l.split()[1] for l in log.splitlines() if l.startswith("FINGERPRINT")]
-    if len(fp) != 1:
-        raise TrimError(f"code {code}: no mismatch fingerprint in the log")
-    r.fingerprint = fp[0]
-    return r
+def transient(codes, folder, name, hold=HOLD, kick_code=None):
+    """One transient of several codes: ({code: CodeResult}, fingerprint)."""
+    convs = []
+    for c in codes:
+        convs += conversions(c, hold, kick=(c == kick_code))
+    s = bench.Schedule(convs)
+    w, log, fp = bench.simulate(s, os.path.join(folder, name), "trim",
+                                extra_save=smallsig.LEVELS)
+    out = {c: CodeResult(w, convs[2 * k], convs[2 * k + 1], smallsig.LEVELS)
+           for k, c in enumerate(codes)}
+    return out, fp
 
 
-def measure(code, folder):
-    """One code; retried with the long hold when the sign of a0 is unsettled."""
-    r = _transient(code, folder, f"code{code:02d}")
-    if not r.settled:
-        r = _transient(code, folder, f"code{code:02d}_long", hold=LONG_HOLD)
-    return r
+def window(c):
+    return list(range(max(0, c + WINDOW[0]), min(15, c + WINDOW[1]) + 1))
 
 
-# bootstrapped switches closed at the end of the hold at vin_a (the stage in
-# p2, the load in p1): their boosted gates have no DC solution, so the
-# loop-gain analysis holds them at these transient levels (trim/loopgain.py)
-BOOSTED = ["xdut.xsw.xtfp.g", "xdut.xsw.xtfn.g",
-           "xld.xbsp.g", "xld.xbfp.g", "xld.xbsn.g", "xld.xbfn.g",
-           "xld.xsw.xtrp.g", "xld.xsw.xtrn.g", "xld.xsw.xtsh.g", "xld.xsw.xtcm.g"]
+def extension(missing, measured):
+    """The codes of the next transient: each missing code and its neighbour
+    further out (where the next miss would be)."""
+    out = set()
+    lo, hi = min(measured), max(measured)
+    for k in missing:
+        out.add(k)
+        n = k - 1 if k < lo else k + 1
+        if 0 <= n <= 15 and n not in measured:
+            out.add(n)
+    return sorted(out)
 
 
-def latch_run(code, folder):
-    """The chosen code with the kick: latch flag and loop-gain levels."""
-    return _transient(code, folder, f"code{code:02d}_kick", kick=True,
-                      extra_save=BOOSTED)
+class Trim:
+    """One trim: the estimate, the transients and small-signal decks run."""
+
+    def __init__(self, folder, log):
+        self.folder, self.log = folder, log
+        self.results = {}        # code -> CodeResult
+        self.fp = None
+        self.rounds = 0
+        self.ss_runs = 0
+
+    def _same_sample(self, fp, what):
+        self.fp = self.fp or fp
+        if fp != self.fp:
+            raise TrimError(f"{what}: the mismatch draw changed ({fp} against "
+                            f"{self.fp}): not one sample")
+
+    def _transient(self, codes, hold=HOLD):
+        self.rounds += 1
+        if self.rounds > MAX_ROUNDS:
+            raise TrimError(f"the search did not end within {MAX_ROUNDS} "
+                            f"transients (codes still missing: {codes})")
+        res, fp = transient(codes, self.folder, f"t{self.rounds}", hold=hold)
+        self._same_sample(fp, f"transient {self.rounds}")
+        for k, r in sorted(res.items()):
+            old = self.results.get(k)
+            if old is not None and old.a0_ss is not None:
+                r.a0_ss = old.a0_ss
+            self.results[k] = r
+            self._log_code(r)
+        return res
+
+    def _small_signal(self, r):
+        r.a0_ss, fp = smallsig.small_signal(r.code, r.levels, VIN_A, self.folder)
+        self.ss_runs += 1
+        self._same_sample(fp, f"small signal of code {r.code}")
+        self.log(f"# code {r.code:2d}: small-signal a0 {r.a0_ss:.1f}")
+
+    def _descend(self, codes):
+        """Small signal from the top code down until it is positive; codes
+        whose chord does not allow them need none."""
+        for k in sorted(codes, reverse=True):
+            r = self.results[k]
+            if not r.chord_positive():
+                continue
+            if r.a0_ss is None:
+                self._small_signal(r)
+            if r.a0_ss > 0 and not r.settled:
+                self._transient([k], hold=LONG_HOLD)
+                r = self.results[k]
+            if r.a0_ss > 0:
+                return
+
+    def records(self):
+        """Complete records: codes the chord already rules out, and codes
+        whose small signal is known."""
+        return [self.results[k].measurement() for k in sorted(self.results)
+                if not self.results[k].chord_positive()
+                or self.results[k].a0_ss is not None]
+
+    def run(self):
+        g, _, _, _ = prescan.run(self.folder)
+        self.estimate = prescan.first_negative(g)
+        self.log(f"# estimate: first code with g_res <= 0 (amplifier alone): "
+                 f"{self.estimate}")
+        codes = window(self.estimate)
+        self._transient(codes)
+        self._descend(codes)
+        while True:
+            missing = next_codes(self.records())
+            if not missing:
+                break
+            new = [k for k in missing if k not in self.results]
+            if new:
+                ext = extension(new, self.results)
+                self._transient(ext)
+                self._descend(ext)
+            for k in missing:
+                r = self.results[k]
+                if r.a0_ss is None and r.chord_positive():
+                    self._small_signal(r)
+                    if r.a0_ss > 0 and not r.settled:
+                        self._transient([k], hold=LONG_HOLD)
+        records = self.records()
+        code, _ = select_code(records)
+        return code
+
+    def _log_code(self, r):
+        m = r.measurement()
+        self.log(f"# code {r.code:2d}: gain {gain(m):.5f} chord a0 {r.a0:.1f} "
+                 f"settled {int(r.settled)} hold {r.hold * 1e9:.0f} ns "
+                 f"vres {m.vres_a:+.5f} {m.vres_b:+.5f} D {m.d_a:+d}")
 
 
 def run(folder, log=print):
-    """Step the codes, stop at the first invalid one, pick the code."""
-    results, records = {}, []
+    """Estimate, measure, select: (code, Trim)."""
+    t = Trim(folder, log)
     try:
-        return _step(results, records, folder, log)
+        return t.run(), t
     except TrimError as e:
-        e.results = results
+        e.trim = t
         raise
 
 
-def _step(results, records, folder, log):
-    for code in range(16):
-        r = measure(code, folder)
-        if results and r.fingerprint != results[0].fingerprint:
-            raise TrimError(f"code {code}: the mismatch draw changed between "
-                            f"codes ({r.fingerprint} against "
-                            f"{results[0].fingerprint}): not one sample")
-        results[code] = r
-        rec = r.measurement()
-        records.append(rec)
-        log(f"# code {code:2d}: gain {gain(rec):.5f} a0 {r.a0:.1f} "
-            f"settled {int(r.settled)} hold {r.hold * 1e9:.0f} ns "
-            f"vres {rec.vres_a:+.5f} {rec.vres_b:+.5f} D {rec.d_a:+d}")
-        if should_stop(rec):
-            break
-    code, rec = select_code(records)
-    return code, results, records
-
-
-def write_table(path, results):
+def write_table(path, trim):
     with open(path, "w") as f:
-        f.write("code,vin_a,vin_b,vres_a,vres_b,d_a,d_b,a0,settled,gain\n")
-        for c, r in sorted(results.items()):
+        f.write("code,vin_a,vin_b,vres_a,vres_b,d_a,d_b,a0,a0_ss,settled,gain\n")
+        for c, r in sorted(trim.results.items()):
             m = r.measurement()
+            ss = "" if r.a0_ss is None else f"{r.a0_ss:.6g}"
             f.write(f"{c},{VIN_A},{VIN_B},{r.vres_a:.7f},{r.vres_b:.7f},"
-                    f"{r.d_a},{r.d_b},{r.a0:.6g},{int(r.settled)},{gain(m):.6f}\n")
+                    f"{r.d_a},{r.d_b},{r.a0:.6g},{ss},{int(r.settled)},"
+                    f"{gain(m):.6f}\n")

@@ -1,28 +1,38 @@
 """Selection logic of the foreground trim procedure.
 
 The driver steps the 4-bit trim code of the partial positive feedback
-amplifier from the low-gain end (code 0, least positive feedback) upwards.
-At each code one transient gives, for two DC differential inputs vin_a and
-vin_b (0.20 V and 0.35 V), the differential residue at the end of the
-amplification phase and the stage decision, plus the signed open-loop gain
-chord a0 after a long hold.  This module only decides; it simulates nothing.
+amplifier (code 0, least positive feedback, lowest gain). For each code it
+measures, for two DC differential inputs vin_a and vin_b (0.20 V and
+0.35 V), the differential residue at the end of the amplification phase and
+the stage decision; the signed open-loop gain chord a0 between the two
+inputs after a long hold; and the signed small-signal open-loop gain a0_ss
+at the stage's operating point (residue near zero). This module only
+decides; it simulates nothing.
 
 Rules:
   gain     (vres_b - vres_a) / (vin_b - vin_a).
   invalid  a code is invalid when either residue rails (|vres| >= RAIL_V, or
-           not finite), when a0 <= 0 (over-cancelled), or when a0 is not
-           finite.
+           not finite), or when a0 or a0_ss is not positive or not finite
+           (over-cancelled, in the large or in the small signal).
   fault    TrimError, not an invalid code: the two decisions differ or lie
-           outside {-1, 0, +1}, or vin_a == vin_b.
-  stop     every code past cancellation over-cancels, so stepping stops at
-           the first invalid code (should_stop, first_invalid).  select_code
-           considers only the codes below the first invalid one, so a full
-           table and the table the driver stopped on give the same answer.
-  select   the valid code whose gain is nearest 2; when |gain - 2| of two
-           codes agree within TIE_TOL the lower code wins (less positive
+           outside {-1, 0, +1}, vin_a == vin_b, a code measured twice or
+           outside 0..15.
+  search   every code past cancellation over-cancels, and below it the gain
+           rises with the code, so the driver measures the codes around the
+           first invalid one rather than all 16: a table may have holes. It
+           is complete (next_codes() is empty) when the lowest invalid code
+           is 0, or when the code below it is measured too; and the valid
+           codes measured without a hole just below the first invalid one
+           (its run, all 16 codes up to 15 if none is invalid) do not end,
+           at their low end, in a code whose gain is above 2 (a lower,
+           unmeasured code could then be nearer 2). Codes below the run and
+           above the first invalid code take no part.
+  select   the code of the run whose gain is nearest 2; when |gain - 2| of
+           two codes agree within TIE_TOL the lower code wins (less positive
            feedback, further from the latch), whatever the record order.
-  fail     TrimError when code 0 is invalid, or the chosen code is 0 or 15:
-           the trim range is exhausted at that end.
+  fail     RangeExhausted when code 0 is invalid, or the chosen code is 0 or
+           15: the trim range is exhausted at that end. TrimError when the
+           search is not complete.
 """
 
 import csv
@@ -35,7 +45,8 @@ RAIL_V = 0.5
 TARGET_GAIN = 2.0
 TIE_TOL = 1e-12          # |gain - 2| closer than this is a tie
 CODE_MIN, CODE_MAX = 0, 15
-FIELDS = ("code", "vin_a", "vin_b", "vres_a", "vres_b", "d_a", "d_b", "a0")
+FIELDS = ("code", "vin_a", "vin_b", "vres_a", "vres_b", "d_a", "d_b", "a0",
+          "a0_ss")
 
 
 class TrimError(Exception):
@@ -58,6 +69,7 @@ class Measurement:
     d_a: int
     d_b: int
     a0: float
+    a0_ss: float
 
 
 def gain(rec):
@@ -67,6 +79,12 @@ def gain(rec):
         raise TrimError(f"code {rec.code}: vin_a and vin_b must be two "
                         f"different finite inputs, got {rec.vin_a}, {rec.vin_b}")
     return (rec.vres_b - rec.vres_a) / dv
+
+
+def dc_gain(rec):
+    """The open-loop DC gain the specification judges: the smaller of the
+    chord and the small-signal gain, both signed."""
+    return min(rec.a0, rec.a0_ss)
 
 
 def check_decisions(rec):
@@ -91,78 +109,125 @@ def invalid_reason(rec):
         v = getattr(rec, field)
         if not abs(v) < RAIL_V:             # also catches NaN
             return f"{field} = {v} V rails (|vres| >= {RAIL_V} V)"
-    if not math.isfinite(rec.a0):
-        return f"a0 = {rec.a0} is not finite"
-    if rec.a0 <= 0:
-        return f"a0 = {rec.a0} <= 0 (over-cancelled)"
+    for field, what in (("a0", "chord"), ("a0_ss", "small-signal")):
+        v = getattr(rec, field)
+        if not math.isfinite(v):
+            return f"{field} = {v} is not finite"
+        if v <= 0:
+            return f"{field} = {v} <= 0 (over-cancelled, {what})"
     return None
 
 
 def is_valid(rec):
-    """True when neither residue rails and a0 is positive and finite."""
+    """True when neither residue rails and both gains are positive, finite."""
     return invalid_reason(rec) is None
 
 
-def should_stop(rec):
-    """Per-code stop rule for the driver: stop at the first invalid code."""
-    return not is_valid(rec)
-
-
-def check_sequence(records):
-    """Raise TrimError unless the codes are 0..k, each once, within 0..15."""
-    seen = set()
+def check_codes(records):
+    """Raise TrimError unless each code lies in 0..15 and appears once;
+    return the records by code."""
+    by_code = {}
     for rec in records:
         if not CODE_MIN <= rec.code <= CODE_MAX:
             raise TrimError(f"code {rec.code}, field code: outside "
                             f"{CODE_MIN}..{CODE_MAX}")
-        if rec.code in seen:
+        if rec.code in by_code:
             raise TrimError(f"code {rec.code}, field code: measured twice")
-        seen.add(rec.code)
-    if not seen:
+        by_code[rec.code] = rec
+    if not by_code:
         raise TrimError("no measurement")
-    for code in range(max(seen) + 1):
-        if code not in seen:
-            raise TrimError(f"code {code}, field code: missing measurement; "
-                            f"codes are stepped from 0 and must be 0.."
-                            f"{max(seen)} without holes")
+    return by_code
+
+
+def _checked(records):
+    """check_codes, and a broken decision anywhere fails."""
+    by_code = check_codes(records)
+    for c in sorted(by_code):
+        check_decisions(by_code[c])
+    return by_code
 
 
 def first_invalid(records):
-    """The lowest invalid code, or None when every code is valid."""
-    check_sequence(records)
-    for rec in sorted(records, key=lambda r: r.code):
-        if should_stop(rec):
-            return rec.code
-    return None
+    """The lowest invalid measured code, or None when every code is valid."""
+    by_code = _checked(records)
+    bad = [c for c, r in by_code.items() if not is_valid(r)]
+    return min(bad) if bad else None
+
+
+def _run(by_code, top):
+    """The measured valid codes without a hole ending at top (inclusive)."""
+    run = []
+    c = top
+    while c >= CODE_MIN and c in by_code and is_valid(by_code[c]):
+        run.append(c)
+        c -= 1
+    return sorted(run)
+
+
+def _nearest(by_code, run):
+    best, best_err = None, math.inf
+    for c in run:                           # ascending: a tie keeps the lower
+        err = abs(gain(by_code[c]) - TARGET_GAIN)
+        if err < best_err - TIE_TOL:
+            best, best_err = c, err
+    return best
+
+
+def next_codes(records):
+    """The codes still to measure before the decision is complete (sorted;
+    empty when complete). Raises TrimError on a broken measurement."""
+    by_code = _checked(records)
+    ci = first_invalid(records)
+    if ci == CODE_MIN:
+        return []
+    if ci is None:                          # all valid: look further up
+        hi = max(by_code)
+        if hi < CODE_MAX:
+            return [hi + 1]
+        top = CODE_MAX
+    else:
+        top = ci - 1
+    if top not in by_code:
+        return [top]
+    run = _run(by_code, top)
+    lo = run[0]
+    if lo > CODE_MIN and lo - 1 not in by_code:
+        best = _nearest(by_code, run)
+        if best == lo and gain(by_code[lo]) > TARGET_GAIN:
+            return [lo - 1]
+    return []
+
+
+def should_stop(rec):
+    """Stop rule of a code-by-code search: stop at the first invalid code."""
+    return not is_valid(rec)
 
 
 def select_code(records):
-    """Return (code, record) of the valid code whose gain is nearest 2.
+    """Return (code, record) of the code nearest 2 (see the rules above).
 
-    Only the codes below the first invalid one take part (stop rule); ties
-    within TIE_TOL go to the lower code.  Raises TrimError on a broken
-    measurement, when code 0 is invalid, or when the chosen code is 0 or 15.
+    Raises TrimError on a broken measurement or an incomplete search, and
+    RangeExhausted when code 0 is invalid or the chosen code is 0 or 15.
     """
-    check_sequence(records)
-    ordered = sorted(records, key=lambda r: r.code)
-    for rec in ordered:                     # a broken measurement anywhere fails
-        check_decisions(rec)
-    best, best_err = None, math.inf
-    for rec in ordered:
-        reason = invalid_reason(rec)
-        if reason is not None:
-            if rec.code == CODE_MIN:
-                raise RangeExhausted(f"code 0 is already invalid ({reason}): the "
-                                f"trim range is exhausted at the low end")
-            break
-        err = abs(gain(rec) - TARGET_GAIN)
-        if err < best_err - TIE_TOL:        # strict: a tie keeps the lower code
-            best, best_err = rec, err
-    if best.code in (CODE_MIN, CODE_MAX):
-        end = "low" if best.code == CODE_MIN else "high"
-        raise RangeExhausted(f"chosen code {best.code} (gain {gain(best):.6f}) is at "
-                        f"the {end} end: the trim range is exhausted")
-    return best.code, best
+    by_code = _checked(records)
+    ci = first_invalid(records)
+    if ci == CODE_MIN:
+        raise RangeExhausted(f"code 0 is already invalid "
+                             f"({invalid_reason(by_code[0])}): the trim range "
+                             f"is exhausted at the low end")
+    missing = next_codes(records)
+    if missing:
+        where = "above" if ci is None else f"below the first invalid code {ci}"
+        raise TrimError(f"code {missing[0]}, field code: missing measurement; "
+                        f"the search is not complete {where}")
+    run = _run(by_code, CODE_MAX if ci is None else ci - 1)
+    best = _nearest(by_code, run)
+    if best in (CODE_MIN, CODE_MAX):
+        end = "low" if best == CODE_MIN else "high"
+        raise RangeExhausted(f"chosen code {best} (gain "
+                             f"{gain(by_code[best]):.6f}) is at the {end} end: "
+                             f"the trim range is exhausted")
+    return best, by_code[best]
 
 
 def _parse(text, kind, code, field):
@@ -181,10 +246,10 @@ def _parse(text, kind, code, field):
 def load_table(path):
     """Read a measurement CSV: a header with exactly FIELDS, one row a code.
 
-    Blank lines and lines starting with '#' are skipped.  Raises TrimError
-    on a missing or unknown column, an empty or non-numeric cell, NaN, a
-    duplicate code, a code outside 0..15, or a hole in the codes 0..k.
-    Records come back in file order.
+    Blank lines and lines starting with '#' are skipped. Raises TrimError on
+    a missing or unknown column, an empty or non-numeric cell, NaN, a
+    duplicate code or a code outside 0..15. Holes are allowed (the search
+    rule judges them). Records come back in file order.
     """
     with open(path, newline="") as f:
         lines = [(n, line) for n, line in enumerate(f, 1)
@@ -214,7 +279,7 @@ def load_table(path):
             raise TrimError(f"{path} line {n}: {e}") from None
         records.append(Measurement(**values))
     try:
-        check_sequence(records)
+        check_codes(records)
     except TrimError as e:
         raise TrimError(f"{path}: {e}") from None
     return records

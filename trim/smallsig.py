@@ -1,0 +1,221 @@
+"""Loop gain and phase margin of the stage at its operating point.
+
+The deck holds the netlist of the trim transient (trim/bench.py, circuit():
+the same instances in the same order, so the same mismatch draw; the bias
+diode's delvto is printed and compared), with the clocks at DC: the stage
+under test in its amplification phase (clock low, p2), the load sampling
+(its clock high). Nodes with no DC solution in that state are held at the
+transient's levels at the end of the hold at vin_a (residue near zero)
+through 1 MH inductors (open at every frequency that counts):
+
+* the boosted gates of the bootstrapped switches that conduct (the Cf
+  switches of the stage, the load's sampling, reset and short switches);
+* the comparators' latch nodes (their decision) and the load's held code;
+* the stage's vcm hold node.
+
+The top plates float in p2. Their common mode is held, and their
+difference is set by a DC servo that brings the residue to the transient's:
+vx_d = K*(vres - target). With K = 1 the servo line is far steeper than any
+open-loop characteristic, so the operating point is unique even for an
+over-cancelled code, whose open-loop characteristic is S-shaped (K = 10
+made ngspice's operating point fail); the servo acts through 1 GH, so that
+at 10 kHz it injects less than 1e-3 of the current in the top plates'
+capacitance. The operating point's output common mode must lie within 2 %
+of the transient's (the bias lines still recover from each cycle's clock
+edges at the end of a 10 ns hold: vcnc moves 14 mV within p2 at typ, and
+the DC operating point's common mode lies some mV from the transient's),
+its residue within 1 mV of the target.
+
+Middlebrook's two injections at the loop-gain probes of
+cells/mdac_stage.spice: a series voltage gives Tv = -v(x)/v(y), a shunt
+current gives Ti = i(return)/i(forward), and T = (Tv*Ti - 1)/(Tv + Ti + 2)
+for any loading on either side; phase margin = 180 + phase(T) where
+|T| = 1. Also printed: the open-loop gain -d(vres)/d(v_gate) at 10 kHz,
+signed, from the shunt injection (a cross-check of the trim's local chord).
+"""
+
+import math
+import os
+
+from . import bench
+
+HOLD_L = "1Meg"          # henry: holds of switch gates, latches, vcm
+SERVO_L = "1G"           # henry: the top plates' servo
+SERVO_K = 1              # V/V, vx_d per volt of residue error
+F_A0 = "10k"             # frequency of the small-signal gain
+
+# held nodes: boosted gates of the conducting bootstrapped switches, the
+# comparators' latch nodes, the load's held code, the stage's vcm
+BOOSTED = ["xdut.xsw.xtfp.g", "xdut.xsw.xtfn.g",
+           "xld.xbsp.g", "xld.xbfp.g", "xld.xbsn.g", "xld.xbfn.g",
+           "xld.xsw.xtrp.g", "xld.xsw.xtrn.g", "xld.xsw.xtsh.g", "xld.xsw.xtcm.g"]
+LATCHED = ["xdut.xch.oa", "xdut.xch.ob", "xdut.xcl.oa", "xdut.xcl.ob",
+           "ldh", "ldl"]
+HELD = BOOSTED + LATCHED + ["vcm"]
+# starting point of the operating point (nodesets)
+START = ["voutp", "voutn", "xdut.vbn", "xdut.vcn", "xdut.vcnc"]
+# what a transient saves for the deck: the holds, the top plates, the start
+LEVELS = HELD + ["xdut.vxp", "xdut.vxn"] + START[2:]
+
+
+def _load_node(n):
+    return n.startswith("xld.") or n in ("ldh", "ldl")
+
+
+def deck(header, netlist, code, levels, vin, load=True, pm=False, nodeset=False):
+    """levels: node -> V for LEVELS and voutp/voutn, plus 'vres' (the
+    servo's target). load=False leaves the load stage out (a DC deck: it
+    carries no current in this state, and the stage's draw stays)."""
+    b = bench.trim_bits(code)
+    held = [n for n in HELD if load or not _load_node(n)]
+    holds = "\n".join(f"Lh{k} {n} hh{k} {HOLD_L}\nVh{k} hh{k} 0 {levels[n]:.7f}"
+                      for k, n in enumerate(held))
+    start = (".nodeset " + " ".join(f"v({n})={levels[n]:.6f}" for n in START)
+             if nodeset else "")
+    vxcm = (levels["xdut.vxp"] + levels["xdut.vxn"]) / 2
+    k2 = SERVO_K / 2
+    err = f"(v(voutp) - v(voutn) - {levels['vres']:.7f})"
+    supplies = """Vddl vddl 0 {vdd}
+Ibl  vddl libias 20u
+Vclkn clkn_s 0 {vdd}
+""" if load else ""
+    sweeps = f"""alter v.xdut.vlgp ac = 0.5
+alter v.xdut.vlgn ac = -0.5
+ac dec 40 10k 20G
+wrdata lg_v.txt real(v(xdut.vxp)-v(xdut.vxn)) imag(v(xdut.vxp)-v(xdut.vxn)) real(v(xdut.ap)-v(xdut.an)) imag(v(xdut.ap)-v(xdut.an))
+alter v.xdut.vlgp ac = 0
+alter v.xdut.vlgn ac = 0
+alter iip ac = 0.5
+alter iin ac = -0.5
+ac dec 40 10k 20G
+wrdata lg_i.txt real(i(v.xdut.vlgp)-i(v.xdut.vlgn)) imag(i(v.xdut.vlgp)-i(v.xdut.vlgn))
+""" if pm else """alter iip ac = 0.5
+alter iin ac = -0.5
+"""
+    return f"""niala-mdac small signal at code {code}
+{bench.circuit(header, netlist, load=load)}
+* --- sources (DC): stage in p2, load in p1 ---
+Vdd  vdd  0 {{vdd}}
+Ib   vdd  ibias  20u
+Vclk  clk_s  0 0
+{supplies}Vd vd 0 {vin / 2}
+Bvp vinp_s 0 V = v(vcm) + v(vd)
+Bvn vinn_s 0 V = v(vcm) - v(vd)
+{bench.driver_refs(load=load)}Vt0 t0 0 {{{b[0]}*vdd}}
+Vt1 t1 0 {{{b[1]}*vdd}}
+Vt2 t2 0 {{{b[2]}*vdd}}
+Vt3 t3 0 {{{b[3]}*vdd}}
+* --- holds at the transient's levels ---
+{holds}
+{start}
+* top plates: common mode held, difference servoed to the target residue
+Lsp xdut.vxp hsp {SERVO_L}
+Lsn xdut.vxn hsn {SERVO_L}
+Bsp hsp 0 V = {vxcm:.7f} + {k2}*{err}
+Bsn hsn 0 V = {vxcm:.7f} - {k2}*{err}
+* --- shunt current injection (ac only) ---
+Iip 0 xdut.vxp dc 0 ac 0
+Iin 0 xdut.vxn dc 0 ac 0
+* --- control ---
+.control
+let fp = {bench.FINGERPRINT}
+echo FINGERPRINT $&fp
+op
+let vres = v(voutp) - v(voutn)
+let ocm = (v(voutp) + v(voutn))/2
+echo OPPT $&vres $&ocm
+{sweeps}ac lin 1 {F_A0} {F_A0}
+let a = -(v(voutp) - v(voutn))/(v(xdut.ap) - v(xdut.an))
+let ar = real(a)
+echo A0SS $&ar
+.endc
+.end
+"""
+
+
+# operating-point attempts, in order: without nodesets (converged in 5 s
+# where the nodesets made gmin and source stepping fail: slow_cold, code 8,
+# no load), then with them (converged directly where the first failed:
+# typ, code 7); the transient operating point that ngspice tries last is
+# cut short, since it does not converge here either
+ATTEMPTS = (False, True)
+
+
+def _run(code, levels, vin, folder, name, load, pm):
+    header, netlist = bench.signoff_files()
+    errors = []
+    for k, nodeset in enumerate(ATTEMPTS):
+        tag = name if k == 0 else f"{name}_nodeset"
+        sub = os.path.join(folder, tag)
+        text = deck(header, netlist, code, levels, vin, load, pm, nodeset)
+        text = text.replace("\nop\n", "\noptran 1 1 1 100p 5n 0\nop\n", 1)
+        log = bench.run_ngspice(text, sub, tag)
+        try:
+            a0, fp = _read(log, tag, levels)
+            return a0, fp, sub
+        except bench.BenchError as e:
+            errors.append(str(e))
+    raise bench.BenchError("; ".join(errors))
+
+
+def _read(log, name, levels):
+    bench.check_log(log, name)
+    fp = bench.fingerprint(log, name)
+    op = [l.split()[1:] for l in log.splitlines() if l.startswith("OPPT ")]
+    a0 = [l.split()[1:] for l in log.splitlines() if l.startswith("A0SS ")]
+    if len(op) != 1 or len(a0) != 1 or len(op[0]) != 2 or len(a0[0]) != 1:
+        raise bench.BenchError(f"{name}: no operating point or ac reading "
+                               f"(see {name}/{name}.log)")
+    vres_op, ocm_op = float(op[0][0]), float(op[0][1])
+    if abs(ocm_op - levels["ocm"]) > 0.02 * levels["ocm"]:
+        raise bench.BenchError(
+            f"{name}: output common mode {ocm_op:.4f} V at the operating "
+            f"point, {levels['ocm']:.4f} V in the transient: more than 2 % apart")
+    if abs(vres_op - levels["vres"]) > 1e-3:
+        raise bench.BenchError(
+            f"{name}: residue {vres_op:.5f} V at the operating point against "
+            f"{levels['vres']:.5f} V in the transient: the servo did not hold")
+    return float(a0[0][0]), fp
+
+
+def small_signal(code, levels, vin, folder):
+    """The signed small-signal open-loop gain at one code's operating point
+    (review R1), from a deck without the load: (a0_ss, fingerprint)."""
+    a0, fp, _ = _run(code, levels, vin, folder, f"ss{code:02d}", load=False,
+                     pm=False)
+    return a0, fp
+
+
+def phase_margin(code, levels, vin, folder):
+    """Loop gain at one code, with the load: (pm_deg, f_unity_hz, t_dc,
+    a0_10k, fingerprint); t_dc is the loop gain T at 10 kHz, signed."""
+    import numpy as np
+    a0, fp, sub = _run(code, levels, vin, folder, "loopgain", load=True, pm=True)
+    try:
+        v = np.loadtxt(os.path.join(sub, "lg_v.txt"))
+        i = np.loadtxt(os.path.join(sub, "lg_i.txt"))
+    except (OSError, ValueError) as e:
+        raise bench.BenchError(f"loop gain: no ac result ({e})")
+    f = v[:, 0]
+    vx = v[:, 1] + 1j * v[:, 3]
+    vy = v[:, 5] + 1j * v[:, 7]
+    tv = -vx / vy
+    # i(v.xdut.vlgp): current through the probe from ap (y) to vxp (x); the
+    # current flowing from the injection node x into the amplifier side is
+    # its negative
+    ifwd = -(i[:, 1] + 1j * i[:, 3])
+    iret = 1.0 - ifwd
+    ti = iret / ifwd
+    t = (tv * ti - 1) / (tv + ti + 2)
+    mag = np.abs(t)
+    below = np.where(mag < 1.0)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise bench.BenchError("loop gain: |T| does not cross 1 in the sweep")
+    k = below[0]
+    f0, f1 = f[k - 1], f[k]
+    m0, m1 = math.log(mag[k - 1]), math.log(mag[k])
+    a = m0 / (m0 - m1)
+    fu = math.exp(math.log(f0) + a * (math.log(f1) - math.log(f0)))
+    ph = np.unwrap(np.angle(t))
+    phu = ph[k - 1] + a * (ph[k] - ph[k - 1])
+    return 180.0 + math.degrees(phu), fu, float(t[0].real), a0, fp

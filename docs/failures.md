@@ -1,9 +1,10 @@
 # Design failures
 
 Each design failure met while building niala-mdac: what failed, its cause,
-its fix. Figures come from the scratch simulations of the session that met
-them unless a bench is named; the benches named are in benches/ and run
-through `signoff sim signoff/mdac.toml BENCH --corner CORNER`.
+its fix. Figures without a named bench come from scratch simulations of
+the design as it stood when the item was met; the benches named are in
+benches/ and run through `signoff sim signoff/mdac.toml BENCH --corner
+CORNER`.
 
 ## Amplifier (ppfamp)
 
@@ -64,10 +65,10 @@ through `signoff sim signoff/mdac.toml BENCH --corner CORNER`.
    21 kohm and 120 fF, 2.6 ns). The stubs load the tap at first and release
    it slowly, so k and the loop gain settle with them. Shown by a short
    +-0.4 V bench of the two-stage netlist at slow_hot, code 11 (scratch
-   runs of this session): 8.87 ns as drawn, 5.76 ns with the branches as
-   ideal resistors, 5.42 ns with the whole divider ideal. *Fix:* the
-   branches in rhigh (1360 ohm/sq, 52 um a unit for about the same
-   resistance: a fifth of the area and of the stub's time constant); the
+   runs): 8.87 ns as drawn, 5.76 ns with the branches as ideal resistors,
+   5.42 ns with the whole divider ideal. *Fix:* the branches in rhigh
+   (1360 ohm/sq, 52 um a unit for about the same resistance: a fifth of
+   the area and of the stub's time constant); the
    same short bench gave 6.40 ns with a 48 um unit (attempt 2), and the
    job bench at slow_hot with the 52 um unit 6.09 ns (run CI2 of the
    README's results). rhigh's corner spread (1020 to 1700 ohm/sq) and
@@ -100,6 +101,58 @@ through `signoff sim signoff/mdac.toml BENCH --corner CORNER`.
     5 kohm and 0.7 pF: step at turn-off -44 to -51 mV before, -7 to -10 mV
     after; charge per cycle 49 to 58 fC before, 20 to 25 fC after; the
     node's DC shift -12 to -15 mV before, -5 to -6 mV after.
+11b. **Pair diode not cascoded, no level shift.** A cascoded diode takes
+    the lower device's gate from the top of the stack, so XMD's drain sits
+    a cascode Vdsat below its own gate vbn; the pair's drain is at vcm, 57 /
+    148 / 229 / 310 mV above vbn at slow_hot / typ / fast_cold / fast_hot
+    and 37 mV below it only at slow_cold, so a cascoded diode moves the
+    mismatch the wrong way (bench bias_vdd: with the cascode gate at vdd,
+    XMD's drain 0.45 V against vbn 0.526 V at slow_cold, 0.35 V against
+    0.383 V at fast_hot). *Cause:* holding the drain at the amplifier's
+    level would need a cascode gate at vx + Vgs (1.09 V, or 0.99 V with a
+    cascode four times wider, at slow_cold and 1.08 V: bench bias_vdd,
+    cdiode_vg_need_v), leaving no room for the current source that makes
+    it, and a level shift of vcm - vbn + Vdsat that spans about 0.07 V
+    (slow_cold) to 0.5 V (fast_hot at 1.32 V): the spread follows vdd and
+    the PMOS load's Vsg, not the NMOS, so a fixed shift only changes the
+    mirror ratio, and a servo on vcm has no room for its input stage at
+    slow_cold, 1.08 V (an NMOS pair needs vcm >= Vgs + Vdsat, about 0.65 V;
+    a PMOS pair in deep weak inversion about 1.05 V) and would load vbn.
+    *Fix:* XMD stays a plain diode; every other branch the bench current
+    feeds is cascoded. The pair's current then moves 371 to 393 uA (5.8 %)
+    over vdd 1.08 to 1.32 V at slow_cold and 381 to 396 uA (3.9 %) at
+    fast_hot in the amplifier's operating point.
+11c. **Tap sink at its saturation edge with a provisional vcnc** (sink
+    margin -1.8 to +12.6 mV at slow_cold). *Cause:* the 0.5/4 diode put the
+    sink drain at 0.17 V against a Vdsat of 0.17 V. *Fix:* the Vgs + I*R
+    generator (XMCC, XRCC); drains at 0.24 V (slow_cold), 0.29 V
+    (slow_hot), 0.30 to 0.31 V (fast_hot).
+11d. **XMM's cascode gate on vcnc had a zero-current state.** *Cause:*
+    vcnc comes from the PMOS mirror that XMMC itself feeds. *Fix:* the gate
+    is taken from the ibias pin, lifted by XRS.
+11e. **vcnc = vbn + 20 uA * R alone: flat in temperature but wrong in
+    process** (sink 10 mV into triode at fast_hot, 1.08 V; the cascode
+    16 mV above saturation at slow_hot). *Fix:* a separate XMCC + XRCC
+    generator. A long diode alone was too steep in temperature (sink margin
+    7 mV at slow_cold); Vgs mixed with rppd I*R, flat in temperature,
+    leaves 26 to 28 mV at slow_hot.
+11f. **A wide single-finger PMOS drove a 4:1 mirror trial into triode.**
+    *Cause:* at 32 um, ng = 1, |Vth| is 0.55 V against 0.40 V at 8 um.
+    *Fix:* fingers of 4 um or less.
+11g. **Cascoded vcn reference: no room at fast_hot.** It cannot keep both
+    devices saturated there (Vgs 0.43 V against 0.27 + 0.19 V), and its
+    ratio spread was wider (1.40 to 1.47 against 1.33 to 1.36 plain).
+    *Fix:* XMCN stays a plain diode; its drain is fixed, so it has no
+    supply dependence.
+11h. **Metastable bench: charge in the undecided windows.** With a 0.4 ns
+    non-overlap the vcm sample switch still conducted at the start of p2 at
+    slow_cold, so 2.5 fC showed in the undecided windows. *Fix:* clkgen's
+    slow-corner 0.6 ns non-overlap in the bench.
+11i. **Two-stage transient stopped at 1.3 ns** ("timestep too small", node
+    ibias). *Cause:* the bias currents ramped with the supplies, once the
+    bias block had XRS in the bench current's path. *Fix:* the bench
+    currents start at 1 ns and reach 20 uA at 3 ns, once the supplies are
+    half way up.
 
 ## Sub-ADC (sacomp, refladder)
 
@@ -143,8 +196,8 @@ through `signoff sim signoff/mdac.toml BENCH --corner CORNER`.
     a separate inverter delay chain.
 23. **Ron flatness 16 % at slow_cold against 10 %.** *Cause:* with vgs <= vdd
     and the bulk at vss the NMOS alone climbs 11 % from 0.25 to 0.55 V.
-    Partly fixed (helper PMOS); the effect on the sample is a 4.5 ps delay
-    change (under 0.05 LSB at 25 MHz). Budget open.
+    Partly fixed (a parallel PMOS, mhelp); the effect on the sample is a
+    4.5 ps delay change (under 0.05 LSB at 25 MHz). Budget open.
 24. **clkgen: 150 ps edge on p1.** *Fix:* a NAND with separate pre-drivers.
 25. **clkgen draws 58 to 76 uA against 40.** *Cause:* 590 fF of phase load
     at 50 MHz takes 35 uA alone. Budget moved in the power split.
@@ -164,6 +217,19 @@ through `signoff sim signoff/mdac.toml BENCH --corner CORNER`.
 24e. **bootsw bottom plate 0.07 V below vss at the on edge** once the input
     no longer held it up. *Fix:* delayed copy of the clock two inverters
     later.
+24f. **bootsw junction values off the kit's formulas.** The hand-written
+    perimeters of the multi-finger devices were short (xmsw pd 9.5 and ps
+    13.4 um against 11.52 and 17.12; xmbot ps 4.72 against 5.36; xmtop ps
+    7.72 against 8.36; xmhelp pd 7.0 and ps 9.9 against 8.02 and 11.87),
+    three single-finger devices carried another width's values (xmdap,
+    0.5 um, and xmdap2, 0.4 um, the 0.3 um device's 0.1 um2 and 1.28 um;
+    xcx, 0.6 um, 1.8 um against 1.88 um), and the areas of the 0.3, 0.6,
+    1.2, 3.5 and 6.5 um devices were rounded (0.1 against 0.102 um2, 0.2
+    against 0.204, 0.41 against 0.408, 0.67 against 0.665, 1.24 and 1.72
+    against 1.235 and 1.7225). *Cause:* counted by hand. *Fix:* every MOS
+    of the cells takes the kit's own formulas (Design review table, cell
+    notes: junction areas); bench bootsw at typ: i_ua 7.3786 to
+    7.3838 uA, q_in_fc 22.560 to 22.564, ron_max_ohm 82.4957 to 82.4964.
 
 ## Benches and tools
 
@@ -174,3 +240,68 @@ through `signoff sim signoff/mdac.toml BENCH --corner CORNER`.
 28. **Noise figure read as the square root of an rms value.** *Cause:*
     ngspice's onoise_total is already volts rms. *Fix:* bench noise uses it
     as is (checked on an RC: sqrt(kT/C) = 64 uV at 1 pF).
+29. **Driver sources hung on the vcm pin, with no source impedance.** In
+    the power bench the input and references were E sources with their
+    negative terminal on vcm, so the vcm hold node carried the driver's
+    current: vcm averaged 0.575 V against 0.590 V with the same sources
+    referred to ground, and the supply current read 0.8868 mA against
+    0.8707 mA (scratch copies of bench power at typ). The block benches fed
+    the stage's pins from ideal sources. *Fix:* the driver of the two-stage
+    bench of the trim in every bench where a source stands for a pin of
+    the stage: sources referred to ground that read v(vcm), the input
+    through 25 ohm a side, the references through 10 ohm a side with 20 pF
+    to ground at the pins, the clock through 50 ohm. At typ: power
+    0.8709 mA (the impedances add 0.2 uA); offset's vos_mv -0.75 to
+    +0.75 mV and sacomp_speed's trip points up by 1.3 mV (vcm 0.45 V) to
+    5.0 mV (0.75 V): the strobe's kick on the input pins' 25 ohm, with no
+    other load on them in these benches (the references' 10 ohm and 20 pF
+    alone leave vos_mv at -0.75); bootsw, clkgen and metastable by
+    fractions of their figures. With the pins' resistances the comparator
+    benches needed reltol 1e-4: at 1e-3 offset stopped at fast_cold
+    ("timestep too small", node rp, only with both the input and the
+    reference resistances in) and sacomp_speed's 0.1 mV decisions at
+    fast_hot, vcm 0.75 V, flipped back and forth (outn won again three
+    strobes after the flip), which 1e-4 removes; the old benches at 1e-4
+    read the same trip points as at 1e-3 within 0.1 mV.
+30. **An explicit junction area changes the device's mismatch draw.** With
+    the kit's mismatch models a MOS given ad, as, pd, ps takes another of
+    the kit's draws than the same device at as = 0 (one branch of the
+    kit's subcircuit each; scratch deck, seed 24, w = 4 um, ng = 2:
+    delvto 4.19 mV at as = 0, 4.98 mV with the same values given), while
+    every other instance keeps its own. *Cause:* the kit's subcircuit.
+    Nominal figures do not move, but every mismatch sample of sacomp, bias
+    and mdac_sw is a new draw. *Fix:* the mismatch figures are read again
+    on the new draw: offset at typ, 40 samples, 3 sigma -29.16 / +27.51 mV
+    with the junctions alone (-28.33 / +26.35 mV before), -28.50 /
+    +29.60 mV with the driver impedances (reltol 1e-4), against the
+    100 mV row.
+
+## Drawn core (layout)
+
+31. **mdac_caps: a Tcl proc named `port` replaced Magic's own command.**
+    The script stopped with an error and wrote no GDS while Magic exited 0.
+    *Fix:* the proc renamed; the build checks the script's end marker.
+32. **mdac_caps: 40 unmatched nets in LVS.** *Cause:* the dummy units left
+    floating. *Fix:* both plates of every dummy tied to the substrate.
+33. **ppfamp: a proc named `units` replaced Magic's own command.** *Fix:*
+    renamed.
+34. **ppfamp: inverters of 0.3/0.5 um failed M1.d, M1.b, M2.b and V1.b.**
+    *Cause:* the generator's vias on such small devices. *Fix:* no
+    generator vias there; own Metal1 out to a Via1 0.45 um away.
+35. **ppfamp: multi-finger trim gates failed M1.b.** *Cause:* separate gate
+    pads a finger. *Fix:* joined gates (conn_gates 1). With joined gates
+    the gate label is G, not G0, and Magic's goto on a missing label keeps
+    the old box without a word: the script now stops on a missing label.
+36. **ppfamp: M3.b and M4.b at a supply line.** *Cause:* the line drawn in
+    two pieces. *Fix:* one line.
+37. **ppfamp: LVS short of outp, outn and vss.** *Cause:* a dummy's tie
+    wire sent to the wrong side. *Fix:* the tie is chosen by side.
+38. **ppfamp: floating n-well under the trim gates.** *Fix:* the wells
+    joined.
+39. **ppfamp: wiring coupling in the first cut.** ta-tb 14.4 fF, tb-s3
+    18.6 fF, and C(inp,outp) - C(inp,outn) = +0.48 fF, 0.19 % of Cf
+    against the 0.1 % bound of Cgd - Cn (review F1). *Fix:* rerouted:
+    2.8 fF, 9.8 fF and +0.03/+0.13 fF.
+40. **`klayout -b` exits 0 when a script raises SystemExit,** so its exit
+    status does not show a failed fix-up of the GDS. *Fix:* the fix-up
+    script exits 1 itself.
