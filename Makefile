@@ -56,7 +56,10 @@ build/layout/ppfamp.gds: layout/ppfamp.tcl layout/gds_fix.py
 	@grep -q "^ppfamp.tcl: wrote" build/layout/ppfamp.magic.log || { grep -i -A3 error build/layout/ppfamp.magic.log; exit 1; }
 	klayout -b -r layout/gds_fix.py -rd gds=build/layout/ppfamp.gds
 
-# one Magic batch run a drawn cell, in build/layout
+# one Magic batch run a drawn cell, in build/layout; Magic exits 0 on a
+# script error, so the run fails unless the script reached its last line
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
+	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null > $*.magic.log 2>&1
+	@grep -q "^$*.tcl: wrote" build/layout/$*.magic.log || { grep -i -A3 error build/layout/$*.magic.log; exit 1; }

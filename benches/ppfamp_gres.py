@@ -6,8 +6,8 @@ amplifier with its inputs at vbn, a 0 V differential source across its
 outputs, and its bias from the deck itself, since the bias block is not in
 that configuration:
 
-  vbn   diode of the bias block's size (2/0.4 um, 1/16 of the pair) fed by
-        the stage's 20 uA bench current;
+  vbn   diode of the bias block's size (5.5/0.4 um, 1/14.5 of the pair)
+        fed by the stage's 20 uA bench current;
   vcn   diode of the tap sinks' L (1/2 um) fed by 4 uA;
   vcnc  cascode replica (0.5/0.8 um) over 47 kohm of rppd, fed by 4 uA.
 
@@ -47,7 +47,7 @@ echo GRES {code} $&g""")
 * --- bias from the bench ---------------------------------------------------
 Vdd  vdd 0 {{vdd}}
 Ib   vdd vbn 20u
-XMD  vbn vbn 0 0 sg13_lv_nmos w=2u l=0.4u
+XMD  vbn vbn 0 0 sg13_lv_nmos w=4u l=0.4u
 Icn  vdd vcn 4u
 XMCN vcn vcn 0 0 sg13_lv_nmos w=1u l=2u
 Icc  vdd vcnc 4u

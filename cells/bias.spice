@@ -10,7 +10,7 @@
 *          that, with the 0.7 pF decoupling, filters the diode's noise; no DC
 *          current flows in it, so vbn equals the diode voltage. The
 *          amplifier input pair sits at vbn at the end of p1, so its current
-*          is mirrored from XMD (ratio 16, 0.40 mA a side at typ).
+*          is mirrored from XMD (ratio 20).
 *   vcn:   gate of the amplifier's tap sinks XTA/XTB and tap sources
 *          XUA/XUB: a long diode fed from the cascoded PMOS mirror, so the
 *          sink current does not move with vdd. The sources are meant to
@@ -40,11 +40,13 @@
 * junctions: kit finger geometry, 0.34 um end and 0.38 um shared diffusion
 .subckt bias ibias vbn vcn vcnc vcm vdd vss
 * --- pair diode ------------------------------------------------------------
-XRS   ibias nd    vss rppd             w=0.5u l=24u                                               $ 13 kohm at 20 uA: XMMC's gate
-XMD   nd    vbn   vss vss sg13_lv_nmos w=2u   l=0.4u      ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u  $ pair's L, 1/16 of its width
-XRF   nd    vbn   vss rppd             w=0.5u l=9.3u                                              $ 5 kohm gate filter, no DC current
+XRS   ibias nr    vss rppd             w=0.5u l=23u                                               $ 12.5 kohm at 20 uA: XMMC's gate
+XRO   nr    nd    vss rppd             w=1u   l=1.6u                                              $ 0.5 kohm: the reset level 10 mV up
+XMD   nd    vbd   vss vss sg13_lv_nmos w=4u    l=0.4u      ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ pair's L, 1/20 of its width
+XRF   nd    vbd   vss rppd             w=0.5u l=9.3u                                              $ 5 kohm gate filter, no DC current
+XRFN  nr    vbn   vss rppd             w=0.5u l=1.5u                                              $ 1 kohm: vbn recovers from each reset within p1
 * --- NMOS mirror, cascoded -------------------------------------------------
-XMM   nm    vbn   vss vss sg13_lv_nmos w=0.5u l=0.4u      ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u  $ 1/4 of XMD: 3.4 to 4.9 uA over corners
+XMM   nm    vbd   vss vss sg13_lv_nmos w=1u    l=0.4u      ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1/4 of XMD: 3.4 to 4.9 uA over corners
 XMMC  pg    ibias nm  vss sg13_lv_nmos w=2u   l=1u        ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u  $ holds nm at 0.28 to 0.35 V at any vdd
 * --- PMOS mirror, cascoded (gates pg, cascodes vpc) ------------------------
 XMPD  pa    pg    vdd vdd sg13_lv_pmos w=8u   l=1u   ng=2 ad=1.52p  as=2.72p  pd=8.76u  ps=17.36u $ weak inversion: Vsg 0.38 to 0.51 V
@@ -54,13 +56,13 @@ XMPMC vcn   vpc   pb  vdd sg13_lv_pmos w=8u   l=0.5u ng=2 ad=1.52p  as=2.72p  pd
 * vpc = vdd - Vsg(XMPB): XMPD and XMPM at Vsd 0.13 to 0.21 V, 18 mV or more
 * above saturation; the diode-side cascode 11 mV at fast_hot, where
 * Vsg(XMPD) = 0.38 V leaves the diode's stack 50 mV in all
-XMB   vpc   vbn   vss vss sg13_lv_nmos w=0.5u l=0.4u      ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u  $ 3.6 to 5.8 uA; plain: vpc 0.43 V at 1.08 V
+XMB   vpc   vbd   vss vss sg13_lv_nmos w=1u    l=0.4u      ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 3.6 to 5.8 uA; plain: vpc 0.43 V at 1.08 V
 XMPB  vpc   vpc   vdd vdd sg13_lv_pmos w=1.4u l=1u        ad=0.476p as=0.476p pd=3.48u  ps=3.48u  $ strong inversion: Vsg 0.13 to 0.2 V above XMPD's
 * --- vcn: tap sinks and sources --------------------------------------------
 * plain diode: a cascode under its own gate leaves no room at fast_hot
 * (Vgs 0.43 V against 0.27 + 0.19 V of saturation voltage); its drain is
-* fixed, so the sink ratio (1.33 to 1.36 for 1.4/1) holds over vdd
-XMCN  vcn   vcn   vss vss sg13_lv_nmos w=1u   l=2u        ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u  $ the sinks' L; XTA/XTB 1.4 times it
+* fixed, so the sink ratio (set by the sinks' 0.8/1 width) holds over vdd
+XMCN  vcn   vcn   vss vss sg13_lv_nmos w=1u   l=2u        ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u  $ the sinks' L; XTA/XTB 0.8 times it
 * --- vcnc: cascode gate of the tap sinks -----------------------------------
 * The sink and its cascode share 0.46 V (slow_cold) to 0.49 V (slow_hot)
 * under the tap at 1.08 V, 0.43 V of it saturation voltage at slow_hot: the
@@ -77,4 +79,5 @@ XRCC  ncc   vss   vss rppd             w=0.5u l=90u                             
 * plates' reset charge. MOS capacitors, about 1.4 pF and 0.7 pF.
 XCVCM vss   vcm   vss vss sg13_lv_nmos w=20u  l=10u  ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u
 XCVBN vss   vbn   vss vss sg13_lv_nmos w=10u  l=10u       ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
+XCVBD vss   vbd   vss vss sg13_lv_nmos w=5u   l=10u       ad=1.7p   as=1.7p   pd=10.68u ps=10.68u
 .ends bias

@@ -45,10 +45,12 @@ XRMN bsn   selm  selmb vrefp vdd vss mdac_tg wn=8u wp=16u $ D = -1
 XR0P vcm   bsp   sel0  sel0b vdd vss bootsw               $ D = 0: vcm, mid-rail, bootstrapped
 XR0N vcm   bsn   sel0  sel0b vdd vss bootsw               $ D = 0
 * --- decode: sel = p2 and a product of decided rails -----------------------
-XDP  selpb p2    dh    dl    vdd vss sg13g2_nand3_1       $ selp = p2 & dh & dl
-XDPI selp  selpb vdd   vss   sg13g2_inv_2                 $ selp
-XDM  selmb p2    dhb   dlb   vdd vss sg13g2_nand3_1       $ selm = p2 & dhb & dlb
-XDMI selm  selmb vdd   vss   sg13g2_inv_2                 $ selm
+XDP  nselp p2    dh    dl    vdd vss sg13g2_nand3_1       $ selp = p2 & dh & dl
+XDPI selp  nselp vdd   vss   sg13g2_inv_4                 $ drives the NMOS gates, 16 um
+XDPB selpb selp  vdd   vss   sg13g2_inv_4                 $ drives the PMOS gates, 32 um
+XDM  nselm p2    dhb   dlb   vdd vss sg13g2_nand3_1       $ selm = p2 & dhb & dlb
+XDMI selm  nselm vdd   vss   sg13g2_inv_4                 $ drives the NMOS gates, 16 um
+XDMB selmb selm  vdd   vss   sg13g2_inv_4                 $ drives the PMOS gates, 32 um
 XDZ  z0    dhb   dl    dh    dlb vdd vss sg13g2_a22oi_1   $ not((dhb & dl) | (dh & dlb)): D = 0
 XDZN sel0  z0    p2b   vdd   vss sg13g2_nor2_2            $ sel0 = p2 & (D = 0)
 XDZI sel0b sel0  vdd   vss   sg13g2_inv_2                 $ sel0b

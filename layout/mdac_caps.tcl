@@ -158,4 +158,5 @@ pin bfn m3 [expr {$XT(D)-0.15}] [expr {$YT-0.5}] [expr {$XT(D)+0.15}] $YT
 select clear
 writeall force
 gds write mdac_caps.gds
+puts "mdac_caps.tcl: wrote mdac_caps.gds"
 quit -noprompt

@@ -6,53 +6,56 @@
 # <kit magicrc> layout/ppfamp.tcl; it writes ppfamp.mag and ppfamp.gds there,
 # and layout/gds_fix.py then adds the rhigh layers that Magic leaves out.
 #
-# Floorplan (y up):  P row (loads)  | caps
-#                    N row (pair)   |
+# Floorplan (y up):  compensation caps, on the ta and tb verticals
+#                    P row (loads)
+#                    N row (pair)
 #                    rsil divider   | rhigh trim row
 #                                   | trim gates, inverters, tap currents
 
 #------------------------------------------------------------------------------
 # sizes (cells/ppfamp.spice): a re-size is an edit here and a rerun
 #------------------------------------------------------------------------------
-set W_IN   32.0            ;# XM1 XM2 input pair, total w (um)
-set NF_IN  8               ;#   fingers
+set W_IN   80.0            ;# XM1 XM2 input pair, total w (um)
+set NF_IN  20              ;#   fingers
 set L_IN   0.4
-set W_NT   15.4            ;# XMN1 XMN2 neutralisation replicas
-set NF_NT  4
+set W_NT   40.4            ;# XMN1 XMN2 neutralisation replicas
+set NF_NT  8
 set L_NT   0.4
-set W_LD   80.0            ;# XMP1 XMP2 PMOS loads
-set NF_LD  16
-set L_LD   0.3
+set W_LD   160.0           ;# XMP1 XMP2 PMOS loads
+set NF_LD  32
+set L_LD   0.4
 set W_RS   0.5             ;# rsil divider width
-set L_RA   970.0           ;# XRAP XRAN
-set L_R2   195.0           ;# XR2
+set L_RA   679.0           ;# XRAP XRAN
+set L_R2   143.7           ;# XR2
 set W_RT   0.5             ;# rhigh trim unit
-set L_RT   52.0
+set L_RT   49.8
 set N_RT   {1 2 4 8}       ;# units of the trim branches t0..t3
 set W_TG   {1 2 4 8}       ;# XST0..XST3, both devices of a gate
 set L_TG   0.13
 set W_IVP  0.5             ;# XI0P..XI3P
 set W_IVN  0.3             ;# XI0N..XI3N
 set L_IV   0.13
-set W_TS   1.4             ;# XTA XTB tap sinks
+set W_TS   0.8             ;# XTA XTB tap sinks
 set L_TS   2.0
 set W_TC   1.4             ;# XTAC XTBC their cascodes
 set L_TC   0.5
 set W_US   2.6             ;# XUA XUB tap sources
 set L_US   2.0
-set C_SQ   6.6             ;# XCAP XCAN, side of the square
+set C_SQ   8.6             ;# XCAP XCAN, side of the square
 
 #------------------------------------------------------------------------------
 # drawing choices
 #------------------------------------------------------------------------------
 set NFU    2               ;# fingers of a matched unit (pair, replicas, loads)
-set GAP    0.34            ;# between matched units (Act.b 0.21)
-set SEG    48.5            ;# rsil segment aimed at: RA and R2 in equal segments
+set GAP    0.34            ;# between matched units, on diffusion (Act.b 0.21)
+set NWX    0.31            ;# n-well of the PMOS generator past its diffusion
+set SEG    48.5            ;# R2 segment aimed at; RA's about as long
 set P_RS   1.2             ;# rsil pitch: EXTBlock gaps 0.34 (EXTB.b 0.31)
 set P_RT   1.4             ;# rhigh pitch: SalBlock gaps 0.5 (Sal.b 0.42)
 set WF_TG  1.0             ;# finger width of the trim gates
 set RT_ORDER {3 2 3 2 3 3 1 0 1 3 3 2 3 2 3}  ;# trim bit of each rhigh unit, symmetric
 set TRK    0.7             ;# M3 track pitch in the channels (0.4 wide)
+set GBUS   1.05            ;# gate bus past the pads: ta-tb 2.7 fF (3.8 at 0.06)
 
 #------------------------------------------------------------------------------
 # derived counts
@@ -64,11 +67,19 @@ proc unitcount {nf what} {
     }
     return [expr {$nf / $NFU}]
 }
+# finger width, on the 5 nm grid (the generator would round it silently)
+proc fingerw {w nf what} {
+    set wf [expr {$w/$nf}]
+    if {abs($wf*200.0 - round($wf*200.0)) > 1e-6} {
+        error "$what: $w um in $nf fingers is off the 5 nm grid"
+    }
+    return $wf
+}
 set U_IN [unitcount $NF_IN "input pair"]
 set U_NT [unitcount $NF_NT "replicas"]
 set U_LD [unitcount $NF_LD "loads"]
-set NA   [expr {2*max(1, round($L_RA/(2.0*$SEG)))}]   ;# RA segments (even)
-set N2   [expr {2*max(1, round($L_R2/(2.0*$SEG)))}]   ;# R2 segments (even)
+set N2   [expr {2*max(1, round($L_R2/(2.0*$SEG)))}]          ;# R2 segments (even)
+set NA   [expr {2*max(1, round($L_RA*$N2/(2.0*$L_R2)))}]     ;# RA segments (even)
 set LA   [expr {$L_RA/$NA}]
 set L2   [expr {$L_R2/$N2}]
 foreach b {0 1 2 3} {
@@ -222,11 +233,13 @@ proc interleave {counts} {
 proc centroid {half} { concat $half [lreverse $half] }
 
 #------------------------------------------------------------------------------
-# matched MOS row: units of NFU fingers side by side, a dummy at each end.
-# spec(tag) = {w l topc botc}; returns the unit names in order
+# matched MOS row: units of NFU fingers side by side, GAP apart on diffusion
+# (PMOS wells overlap), a dummy at each end. spec(tag) = {w l topc botc};
+# returns the unit names in order
 #------------------------------------------------------------------------------
 proc mrow {dev pfx x yc order specname {ic -1} {gapc 0}} {
-    global D GAP NFU
+    global D GAP NFU NWX
+    set ov [expr {$dev eq "sg13_lv_pmos" ? 2*$NWX : 0.0}]
     upvar $specname spec
     set names {}
     set i 0
@@ -239,7 +252,7 @@ proc mrow {dev pfx x yc order specname {ic -1} {gapc 0}} {
         mos $dev $n [expr {$x + [lindex $mm 0]}] $yc $w $l $NFU topc $topc botc $botc viagate $vg
         set D($n,tag) $t
         lappend names $n
-        set x [expr {$D($n,xr) + $GAP}]
+        set x [expr {$D($n,xr) - $ov + $GAP}]
         incr i
     }
     return $names
@@ -264,7 +277,7 @@ proc mrow_sd {names netname linename {xflip 1e9}} {
 # gate bus of a row on M1 and M2, over (side t) or under (side b) the units
 # whose pads are on that side; returns {x1 x2 y} of the bus centre line
 proc mrow_bus {names tags side} {
-    global D
+    global D GBUS
     set s [expr {$side eq "t" ? 1 : -1}]
     set ys {}
     set xs {}
@@ -274,8 +287,8 @@ proc mrow_bus {names tags side} {
         for {set k 0} {$k < $D($n,nf)} {incr k} { lappend xs [list $n $k] }
     }
     set yo [expr {$s > 0 ? [tcl::mathfunc::max {*}$ys] : [tcl::mathfunc::min {*}$ys]}]
-    set yin [expr {$yo + $s*0.06}]
-    set yout [expr {$yo + $s*0.46}]
+    set yin [expr {$yo + $s*$GBUS}]
+    set yout [expr {$yin + $s*0.4}]
     set x1 1e9; set x2 -1e9
     foreach nk $xs {
         lassign $nk n k
@@ -445,9 +458,10 @@ for {set b 0} {$b < 4} {incr b} {
 set xs_l [expr {$xr0 - 1.5}]
 set xs_m [expr {($xrr + $xtl)/2.0}]
 set xs_r [expr {$xtr + 1.5 - 0.25}]
-set yrail [expr {$yS(3) - 1.5}]             ;# vss rail under both rows (M3)
-foreach xs [list $xs_l $xs_m $xs_r] {
-    vtie psd $xs [expr {$yrail - 0.3}] [expr {$ytop + 0.3}]
+set yrail [expr {$yS(3) - 1.5}]             ;# vss rail under the rhigh row (M3)
+set yd [expr {min($yrail, $ybot) - 0.3}]
+foreach {xs y1} [list $xs_l $yd $xs_m $yd $xs_r [expr {$yrail - 0.3}]] {
+    vtie psd $xs $y1 [expr {$ytop + 0.3}]
     stack 1 3 $xs $yrail
 }
 foreach n $RDUM {
@@ -467,8 +481,8 @@ foreach j [list 0 [expr {$NT-1}]] {
 # N row: input pair A (XM1) B (XM2), replicas C (XMN1) D (XMN2), centroid;
 # gates inp over (A C), inn under (B D); lines outp, vss, outn (M3)
 #------------------------------------------------------------------------------
-set wfi [expr {$W_IN/$NF_IN}]
-set wfn [expr {$W_NT/$NF_NT}]
+set wfi [fingerw $W_IN $NF_IN "input pair"]
+set wfn [fingerw $W_NT $NF_NT "replicas"]
 set nspec(A) [list $wfi $L_IN 1 0]
 set nspec(B) [list $wfi $L_IN 0 1]
 set nspec(C) [list $wfn $L_NT 1 0]
@@ -516,7 +530,7 @@ foreach xe [list [expr {$xNl - 1.1}] [expr {$xNr + 1.1}]] {
 # P row: loads A (XMP1, gate tb, over) B (XMP2, gate ta, under); lines outp,
 # vdd, outn (M3); n-well with ties above and below
 #------------------------------------------------------------------------------
-set wfl [expr {$W_LD/$NF_LD}]
+set wfl [fingerw $W_LD $NF_LD "loads"]
 set pspec(A) [list $wfl $L_LD 1 0]
 set pspec(B) [list $wfl $L_LD 0 1]
 set pspec(X) [list $wfl $L_LD 1 0]
@@ -581,7 +595,7 @@ set SN {}
 set SP {}
 for {set b 0} {$b < 4} {incr b} {
     set nfg [expr {max(1, round([lindex $W_TG $b]/$WF_TG))}]
-    set wfg [expr {[lindex $W_TG $b]/$nfg}]
+    set wfg [fingerw [lindex $W_TG $b] $nfg "trim gate $b"]
     lassign [mos_margin sg13_lv_nmos $W_IVN $L_IV 1 topc 0 botc 1] m0 r0
     mos sg13_lv_nmos XI${b}N [expr {$x+$m0}] $ycSN $W_IVN $L_IV 1 topc 0 botc 1 {*}[novia $W_IVN]
     mos sg13_lv_pmos XI${b}P [expr {$x+$m0}] $ycSP $W_IVP $L_IV 1 topc 1 botc 0 {*}[novia $W_IVP]
@@ -722,10 +736,10 @@ lappend gpall(vcn) $xv
 #------------------------------------------------------------------------------
 # global M4 verticals: tb down the gap between the resistor rows, ta down
 # the right of the rhigh row (apart: the two taps couple little), vss and
-# vdd at the right edge
+# vdd at the right edge, past the rows' ends
 set xTB [expr {$xrr + 0.9}]
 set xTA [expr {$xs_r + 1.3}]
-set xVSS [expr {max($xSr, $xtr + 2.0) + 2.0}]
+set xVSS [expr {max($xSr, $xtr + 2.0, $xNr + 1.1, $xPr + 1.1) + 2.0}]
 set xVDD [expr {$xVSS + 1.2}]
 
 # s<b>: bit bus (M2) of the rhigh row, down to the block's s<b>p track
@@ -805,52 +819,41 @@ via 3 $xb2 $nline(outp)
 vw m4 $xb1 $nline(outn) $nline(outp) 0.4
 hw m4 $xb1 $xb2 $nline(outp) 0.4
 
-# P row gates, from their bus ends (M3) to M5 verticals over the ta and tb
-# verticals (M5 crosses the M4 buses): ta under the row, tb over it
-via 2 $pc2 $ypbb
-hw m3 $pc2 $xTA $ypbb 0.4
-stack 3 5 $xTA $ypbb
-via 2 $pb2 $ypbt
-hw m3 $pb2 $xTB $ypbt 0.4
-stack 3 5 $xTB $ypbt
-via 4 $xTA $yTA
-via 4 $xTB $yTB
-vw m5 $xTA $yTA $ypbb 0.4
-vw m5 $xTB $yTB $ypbt 0.4
+# P row gates: a via stack from each gate bus up to the tap's M5 vertical,
+# which crosses the rows from the divider bus (M4) to its capacitor: ta
+# under the row, tb over it, each vertical crossing the other's bus once
+foreach {xv x1 x2 yb} [list $xTA $pc1 $pc2 $ypbb $xTB $pb1 $pb2 $ypbt] {
+    if {$xv < $x1 + 0.3 || $xv > $x2 - 0.3} { error "P row: a tap vertical misses its gate bus" }
+    stack 2 5 $xv $yb
+}
 
 #------------------------------------------------------------------------------
-# compensation caps, mirrored about the axis between them, right of the P
-# row: XCAN (tb-outn) on the gap side, XCAP (ta-outp) on the right. C1 (top
-# plate, TopMetal1) straight down, TopVia1 to Metal5, M4 out to the tap's
-# M5 vertical; C2 (bottom plate, Metal5) by a tab on its inner side to the
-# P row's output line (both lines end between the caps)
+# compensation caps above the P row, each centred on its tap's vertical and
+# so mirrored about the axis between ta and tb: XCAN (tb-outn) on the left,
+# XCAP (ta-outp) on the right. C1 (top plate, TopMetal1) straight down,
+# TopVia1 to the end of the vertical; C2 (bottom plate, Metal5) by a tab on
+# its inner side down across both output lines, a via stack on its own
 #------------------------------------------------------------------------------
-set cw [expr {$C_SQ + 1.2}]                   ;# Metal5 plate
-set xcn [expr {$xTB + 3.0}]
-set xcp [expr {$xcn + $cw + 3.0}]
-set yc0 [expr {$ycP - $cw/2.0}]
-foreach {nm xc} [list XCAN $xcn XCAP $xcp] {
-    box ${xc}um ${yc0}um ${xc}um ${yc0}um
-    magic::gencell sg13g2::cap_cmim $nm w $C_SQ l $C_SQ
-}
+set cw  [expr {$C_SQ + 1.2}]                  ;# Metal5 plate
+if {$xTA - $xTB < $cw + 1.0} { error "caps: the tap verticals are too close for two plates" }
+set yc0 [expr {$ytP1 + 3.2}]
 set ycc [expr {$yc0 + $cw/2.0}]
 set ydn [expr {$yc0 - 2.6}]
-set yh  [expr {$ydn - 1.0}]
-foreach {xm xv} [list [expr {$xcn + $cw/2.0}] $xTB [expr {$xcp + $cw/2.0}] $xTA] {
+foreach {nm xm net s} [list XCAN $xTB outn 1 XCAP $xTA outp -1] {
+    set xc [expr {$xm - $cw/2.0}]
+    box ${xc}um ${yc0}um ${xc}um ${yc0}um
+    magic::gencell sg13g2::cap_cmim $nm w $C_SQ l $C_SQ
     rect m6 [expr {$xm-0.9}] $ycc [expr {$xm+0.9}] [expr {$ydn-0.9}]
     rect m5 [expr {$xm-0.5}] [expr {$ydn-0.5}] [expr {$xm+0.5}] [expr {$ydn+0.5}]
     rect via5 [expr {$xm-0.31}] [expr {$ydn-0.31}] [expr {$xm+0.31}] [expr {$ydn+0.31}]
-    via 4 $xm $ydn
-    vw m4 $xm $ydn $yh 0.4
-    hw m4 $xm $xv $yh 0.4
-    via 4 $xv $yh
-}
-foreach {net xt xe} [list outn [expr {$xcn + $cw + 0.8}] [expr {$xcn + $cw - 0.5}] \
-                          outp [expr {$xcp - 0.8}] [expr {$xcp + 0.5}]] {
-    rect m5 [expr {$xt + ($xt < $xe ? -0.4 : 0.4)}] [expr {$pline($net) - 0.4}] $xe [expr {$pline($net) + 0.4}]
+    set xt [expr {$xm + $s*($cw/2.0 - 0.5)}]
+    rect m5 [expr {$xt-0.4}] [expr {$pline(outn) - 0.4}] [expr {$xt+0.4}] [expr {$yc0 + 0.5}]
     stack 3 5 $xt $pline($net)
-    hw m3 [expr {$xPr + 0.5}] $xt $pline($net) 0.4
 }
+via 4 $xTA $yTA
+via 4 $xTB $yTB
+vw m5 $xTA $yTA $ydn 0.4
+vw m5 $xTB $yTB $ydn 0.4
 
 #------------------------------------------------------------------------------
 # ports

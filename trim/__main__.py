@@ -85,13 +85,14 @@ def main():
     if sample:
         return 0
     # the latch run at the chosen code, with the middle code if it was not
-    # measured; its levels at the end of the hold at vin_a for the loop gain
+    # measured
     codes = [code] + ([] if bench.MID_CODE in trim.results else [bench.MID_CODE])
     k, fp = procedure.transient(codes, folder, "latch", kick_code=code)
     if fp != trim.fp:
         raise TrimError(f"latch run: the mismatch draw changed ({fp} against {trim.fp})")
     mid = trim.results.get(bench.MID_CODE) or k[bench.MID_CODE]
-    pm, fu, t_dc, a0_10k, fp_lg = smallsig.phase_margin(code, k[code].levels,
+    # the loop gain at the operating point the trim judged (its transient)
+    pm, fu, t_dc, a0_10k, fp_lg = smallsig.phase_margin(code, r.levels,
                                                         procedure.VIN_A, folder)
     if fp_lg != trim.fp:
         raise TrimError(f"loop gain: the mismatch draw changed ({fp_lg} against {trim.fp})")

@@ -1,7 +1,9 @@
 """Residual output conductance of the amplifier at each trim code.
 
 The amplifier (ppfamp) with its bias block at the corner signoff sets:
-inputs at vbn, outputs at their own common mode, a 0 V differential source
+inputs at the bias diode's gate (xb.vbd: the top plates are reset 10 mV
+above it, at vbn, and the reset switch's charge takes them back down to
+about it in p2), outputs at their own common mode, a 0 V differential source
 across them. Its ac current at 1 kHz gives, per half,
 g_res = gdsn + gdsp + g_div - gmp*k (sign kept: negative is
 over-cancelled); the pair's differential transconductance gm comes from
@@ -47,8 +49,8 @@ Bt2 t2 0 V = v(vdd)*v(c2)
 Bt3 t3 0 V = v(vdd)*v(c3)
 * --- DUT ---
 XB  ibias vbn vcn vcnc vcm vdd 0 bias
-Vip inp vbn 0 ac 0
-Vin inn vbn 0 ac 0
+Vip inp xb.vbd 0 ac 0
+Vin inn xb.vbd 0 ac 0
 Vd  outp outn 0 ac 1
 XA  inp inn outn outp vcn vcnc t0 t1 t2 t3 vdd 0 ppfamp
 * --- control ---

@@ -43,6 +43,13 @@ HOLD_L = "1Meg"          # henry: holds of switch gates, latches, vcm
 SERVO_L = "1G"           # henry: the top plates' servo
 SERVO_K = 1              # V/V, vx_d per volt of residue error
 F_A0 = "10k"             # frequency of the small-signal gain
+OCM_TOL = 2e-3           # V: the operating point reproduces the transient's
+# the load stage in its sampling phase, as the loop sees it: two
+# bootstrapped switches in series (sampling, top-plate reset; about 100 ohm
+# each, bench bootsw) into Cs + Cf = 500 fF, with its comparators' gates and
+# its input wiring (20 fF)
+LOAD_R = "200"
+LOAD_C = "0.52p"
 
 # held nodes: boosted gates of the conducting bootstrapped switches, the
 # comparators' latch nodes, the load's held code, the stage's vcm
@@ -51,11 +58,15 @@ BOOSTED = ["xdut.xsw.xtfp.g", "xdut.xsw.xtfn.g",
            "xld.xsw.xtrp.g", "xld.xsw.xtrn.g", "xld.xsw.xtsh.g", "xld.xsw.xtcm.g"]
 LATCHED = ["xdut.xch.oa", "xdut.xch.ob", "xdut.xcl.oa", "xdut.xcl.ob",
            "ldh", "ldl"]
-HELD = BOOSTED + LATCHED + ["vcm"]
+# the bias lines as the transient had them: each cycle's clock edges and
+# resets move them by some mV, which near cancellation moves g_res by a
+# share of a trim step (typ: vcnc 14 mV within p2)
+BIAS = ["xdut.vbn", "xdut.xbias.vbd", "xdut.vcn", "xdut.vcnc"]
+HELD = BOOSTED + LATCHED + ["vcm"] + BIAS
 # starting point of the operating point (nodesets)
-START = ["voutp", "voutn", "xdut.vbn", "xdut.vcn", "xdut.vcnc"]
-# what a transient saves for the deck: the holds, the top plates, the start
-LEVELS = HELD + ["xdut.vxp", "xdut.vxn"] + START[2:]
+START = ["voutp", "voutn"]
+# what a transient saves for the deck: the holds and the top plates
+LEVELS = HELD + ["xdut.vxp", "xdut.vxn"]
 
 
 def _load_node(n):
@@ -92,6 +103,12 @@ wrdata lg_i.txt real(i(v.xdut.vlgp)-i(v.xdut.vlgn)) imag(i(v.xdut.vlgp)-i(v.xdut
 """ if pm else """alter iip ac = 0.5
 alter iin ac = -0.5
 """
+    loadrc = (f"""* --- the load stage's sampling input ---
+Rldp voutp nldp {LOAD_R}
+Cldp nldp 0 {LOAD_C}
+Rldn voutn nldn {LOAD_R}
+Cldn nldn 0 {LOAD_C}
+""" if pm and not load else "")
     return f"""niala-mdac small signal at code {code}
 {bench.circuit(header, netlist, load=load)}
 * --- sources (DC): stage in p2, load in p1 ---
@@ -113,7 +130,7 @@ Lsp xdut.vxp hsp {SERVO_L}
 Lsn xdut.vxn hsn {SERVO_L}
 Bsp hsp 0 V = {vxcm:.7f} + {k2}*{err}
 Bsn hsn 0 V = {vxcm:.7f} - {k2}*{err}
-* --- shunt current injection (ac only) ---
+{loadrc}* --- shunt current injection (ac only) ---
 Iip 0 xdut.vxp dc 0 ac 0
 Iin 0 xdut.vxn dc 0 ac 0
 * --- control ---
@@ -167,10 +184,11 @@ def _read(log, name, levels):
         raise bench.BenchError(f"{name}: no operating point or ac reading "
                                f"(see {name}/{name}.log)")
     vres_op, ocm_op = float(op[0][0]), float(op[0][1])
-    if abs(ocm_op - levels["ocm"]) > 0.02 * levels["ocm"]:
+    if abs(ocm_op - levels["ocm"]) > OCM_TOL:
         raise bench.BenchError(
             f"{name}: output common mode {ocm_op:.4f} V at the operating "
-            f"point, {levels['ocm']:.4f} V in the transient: more than 2 % apart")
+            f"point, {levels['ocm']:.4f} V in the transient: more than "
+            f"{OCM_TOL * 1e3:.0f} mV apart")
     if abs(vres_op - levels["vres"]) > 1e-3:
         raise bench.BenchError(
             f"{name}: residue {vres_op:.5f} V at the operating point against "
@@ -187,10 +205,13 @@ def small_signal(code, levels, vin, folder):
 
 
 def phase_margin(code, levels, vin, folder):
-    """Loop gain at one code, with the load: (pm_deg, f_unity_hz, t_dc,
-    a0_10k, fingerprint); t_dc is the loop gain T at 10 kHz, signed."""
+    """Loop gain at one code: (pm_deg, f_unity_hz, t_dc, a0_10k, fingerprint);
+    t_dc is the loop gain T at 10 kHz, signed. The load stage is its
+    sampling input (LOAD_R, LOAD_C a side): with the whole load stage the
+    DC operating point did not converge at slow_cold (gmin and source
+    stepping, then the transient operating point, for over 20 minutes)."""
     import numpy as np
-    a0, fp, sub = _run(code, levels, vin, folder, "loopgain", load=True, pm=True)
+    a0, fp, sub = _run(code, levels, vin, folder, "loopgain", load=False, pm=True)
     try:
         v = np.loadtxt(os.path.join(sub, "lg_v.txt"))
         i = np.loadtxt(os.path.join(sub, "lg_i.txt"))
@@ -207,6 +228,9 @@ def phase_margin(code, levels, vin, folder):
     iret = 1.0 - ifwd
     ti = iret / ifwd
     t = (tv * ti - 1) / (tv + ti + 2)
+    if not t[0].real > 0:
+        raise bench.BenchError(f"loop gain: T at 10 kHz is {t[0].real:.1f}, not "
+                               f"positive: no phase margin to read")
     mag = np.abs(t)
     below = np.where(mag < 1.0)[0]
     if len(below) == 0 or below[0] == 0:

@@ -76,6 +76,62 @@ CORNER`.
    largest step of 7.13 uS against gm/500 = 6.88 uS (bench gres, scratch
    copy of the cells), so the unit is 52 um: 6.61 uS (REVIEW1).
 
+
+8c. **The chord below 501 at slow_hot once the small signal judges the
+   code (review R1).** With the chosen code the last whose small-signal
+   gain at the operating point is positive, the chord over 0 to 0.3 V of
+   residue read 456 against the row's 501.2 (two-stage bench, schematic,
+   slow_hot, code 10; small signal 1704). *Cause:* gds rises near the
+   triode edge at +-0.15 V a side: the PMOS load at the top of the swing
+   (vsd - Vdsat 0.15 V at slow_hot, gds 70 to 114 uS) and the NMOS at the
+   bottom (0.19 V, 148 to 171 uS); in units of 1/a0 the compression
+   1/chord - 1/a0_ss was 1.67e-3 and the trim step 1.30e-3, so a
+   cancellation at the top of a step gives a chord of 1/(step +
+   compression) = 337 (amplifier alone, inputs at the bias diode's gate,
+   scratch). A longer PMOS alone (0.6 um) took 15 % off the compression:
+   the margin to triode sets it. *Fix:* both devices in weaker inversion
+   (pair 80/0.4, Vdsat 0.17 V; loads 160/0.4, 0.20 V at slow_hot), the
+   output common mode lower (tap sinks 0.8 um), a shorter divider (RA
+   679 um: more of g_div against the drift) and a finer trim (unit
+   49.8 um, 0.77 of the step): compression 0.96e-3, step 0.87e-3 at
+   slow_hot, the worst chord 546 (amplifier alone, scratch); in the
+   two-stage bench the chords at the chosen codes read 708 to 1255 at the
+   five corners (schematic). The interstage gain that the architecture's
+   compression budget compares (review F9) stays 0.31 to 0.48 % below the
+   small-signal one, against 0.15 %.
+8d. **The trim step grows at the hot corners.** rhigh's -2300 ppm/K
+   against rsil's +3100 ppm/K widen the step by 31 % at 85 C and add about
+   2.5 codes to the drift over temperature (amplifier alone, scratch: with
+   the branches in rsil the cancellation codes span 5 to 9 over the five
+   corners, against 5 to 11 in rhigh). rsil units would be 10 mm long;
+   rppd (+170 ppm/K) halves the effect but needs five times the length,
+   and its stubs slowed the settling (item 8b). Not fixed: the range takes
+   the drift (chosen codes 3 to 11 at the five corners, schematic).
+8e. **Neutralisation lost in the re-size and again in the extraction.**
+   With the replicas at the old 0.481 of the pair, Cgd - Cn read +0.62 fF
+   (0.25 % of Cf; bench cgd, five corners, schematic); 38.8 um in 8
+   fingers brought it to about 0 on the schematic. The extracted
+   amplifier then read +1.43 fF (0.57 % of Cf, typ): Magic extracts one
+   device a finger, and the kit's model divides the outer fringe
+   capacitance by ng (cfrw = 2e-16/ng), so twenty 4 um devices have
+   48.2 fF of gate-drain capacitance a side against 33.1 fF for one
+   80 um device of 20 fingers, and a Cgg 30 fF larger. *Fix:* the
+   replicas at 40.4 um (8 fingers of 5.05 um), which cancel Cgd - Cn on
+   the extracted cell (-0.10 / -0.04 / -0.14 fF at typ, slow_hot,
+   fast_cold) and read about -1.5 fF on the schematic: the sign-off
+   simulates the extraction.
+8f. **The pair sits 10 mV below the diode in p2.** The top-plate reset
+   switch's charge and the charge redistribution at p2's start take the
+   top plates 9.6 to 10.1 mV below their reset level at every corner
+   (two-stage bench, five corners, schematic); with the wider pair in
+   weaker inversion that is a quarter less current in p2 than the mirror
+   ratio sets (gm 2.1 against 2.9 mS at typ, amplifier alone) and the
+   cancellation 3 to 4 codes higher than the estimate at the diode's
+   voltage. *Fix:* the top plates reset 10 mV above the diode's gate: vbn
+   is taken 0.5 kohm up the bench current's path (XRO in the bias block;
+   8.8 to 10.5 mV over the corners), so in p2 the pair sits at the
+   diode's gate voltage.
+
 ## Switches and common mode (mdac_sw, bias)
 
 9. **Transmission gates dead at mid-rail at slow_cold.** At 0.53 V, 1.08 V,
@@ -182,6 +238,17 @@ CORNER`.
     decode waits for the decision (review F7), so a late decision delays the
     reference; the settling figure includes it.
 
+41. **Interstage gain 0.24 % low from the comparators' kickback through
+    the driver.** The two-point gain after the holds at a code of
+    a0 = 8500 read 1.9949; with the input's 25 ohm left out, 1.9997 (typ,
+    two-stage bench, code 8; the references' 10 ohm made no difference).
+    *Cause:* the strobe rose with p1e's fall, while the top-plate reset
+    switches were still turning off (0.17 to 0.40 ns); the comparators'
+    kickback moved the input pins by 0.7 to 1 mV through the 25 ohm, in
+    proportion to the input, and the top plates took part of it. *Fix:*
+    the strobe from p1's fall, a buffer later (clkgen): 1.9997 with the
+    driver's 25 ohm.
+
 ## Bootstrapped switch (bootsw) and clocks (clkgen)
 
 19. **Discharge cascode over-stressed (1.57 V drain-source at typ).**
@@ -275,6 +342,43 @@ CORNER`.
     with the junctions alone (-28.33 / +26.35 mV before), -28.50 /
     +29.60 mV with the driver impedances (reltol 1e-4), against the
     100 mV row.
+
+30b. **A transient's step response is not the small-signal gain near
+    cancellation.** A 10 mV reference step during the hold at zero
+    residue read a local chord of +1924 (typ, code 7, 10 ns after the
+    step) where the DC operating point at the same levels reads -3350;
+    held 200 ns, the step's top plates settle to the DC point's slope.
+    *Cause:* near cancellation the closed loop keeps a slow component of
+    about 1/(A*beta) of a step (0.24 % of it here, tens of ns), and the
+    top plates still drift by 5 uV after a 10 ns hold. *Fix:* the small
+    signal from a DC deck of the same netlist at the transient's levels
+    (trim/smallsig.py).
+30c. **No DC operating point of the whole two-stage netlist.** After an
+    `alter` of a trim source, ngspice's operating point failed (gmin and
+    source stepping, then its transient operating point for 13 minutes)
+    where the same deck converged for its first code; with the load stage
+    in, the operating point at slow_cold did not converge within
+    20 minutes; a servo gain K = 10 on the top plates failed where K = 1
+    converged; nodesets helped at typ and made slow_cold fail. *Fix:* one
+    deck a code, no alter; the small-signal deck without the load stage
+    (it carries no DC current in p2, and it comes after the stage under
+    test in the netlist, so the stage's draw stays: the delvto of seven
+    of its devices read the same with and without it, typ, seed 1), K = 1,
+    first without nodesets, then with them; the loop-gain deck takes the
+    load stage's sampling input as 200 ohm and 0.52 pF a side.
+30d. **The bias not settled after two warm-up cycles.** vcn came within
+    1 mV of its final value 55 ns after the supplies (typ, slow_cold; the
+    cell with the amplifier), so the first code of a trim met tap sinks 15
+    to 50 % off. *Fix:* four warm-up cycles (80 ns).
+30e. **The bias lines move within every cycle.** vcnc moved 14 mV and
+    vcn 4 mV within p2, vbn dipped 12 mV at each reset and recovered with
+    3.5 ns (typ); the DC operating point with its own bias then lay some mV
+    of common mode from the transient, which near cancellation turned the
+    small signal's sign (typ, code 10: +2940 at the trim's transient,
+    -7776 at a later transient's levels). *Fix:* vbn's filter 5 to
+    1 kohm; the small-signal and loop-gain decks hold the bias lines at
+    the transient's levels (their common mode then within 2 mV of it) and
+    take the levels of the trim's own transient.
 
 ## Drawn core (layout)
 
