@@ -14,7 +14,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-REVIEW := power offset noise gres cgd headroom sacomp_speed bootsw clkgen
+REVIEW := power offset noise gres cgd headroom bias_vdd metastable sacomp_speed bootsw clkgen
 
 .PHONY: test stage signoff review lock plots results clean layout
 

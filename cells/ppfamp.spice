@@ -17,7 +17,7 @@
 * trim step and compensation: Design review table, cell notes (ppfamp).
 * Junctions: kit finger geometry, 0.34 um end and 0.38 um shared diffusion.
 .subckt ppfamp inp inn outp outn vcn vcnc t0 t1 t2 t3 vdd vss
-.param LRA=679u LR2=143.7u LRT=49.8u
+.param LRA=679u LR2=138.7u LRT=49.8u
 * --- input pair and neutralisation -----------------------------------------
 XM1  outn inp  vss  vss sg13_lv_nmos w=80u   l=0.4u ng=20 ad=15.2p  as=16.4p  pd=87.6u  ps=96.2u  $ W/L 200: Vdsat 0.17 V slow_hot
 XM2  outp inn  vss  vss sg13_lv_nmos w=80u   l=0.4u ng=20 ad=15.2p  as=16.4p  pd=87.6u  ps=96.2u  $ 1.1 x 16 x the bias diode
@@ -29,7 +29,7 @@ XMP2 outn ta   vdd  vdd sg13_lv_pmos w=160u  l=0.4u ng=32 ad=30.4p  as=31.9p  pd
 * --- divider: outp - RA - ta - Rmid - tb - RA - outn -------------------------
 XRAP outp ta   vss rsil  w=0.5u l={LRA}                                         $ 9.5 kohm typ
 XRAN outn tb   vss rsil  w=0.5u l={LRA}
-XR2  ta   tb   vss rsil  w=0.5u l={LR2}                                         $ 2.0 kohm typ: k = 0.096 at code 15
+XR2  ta   tb   vss rsil  w=0.5u l={LR2}                                         $ 1.93 kohm typ: k = 0.092 at code 15
 * --- trim: binary branches of equal rhigh units across R2 --------------------
 * closed while the bit is 0: code 0 the smallest Rmid; unit 135 kohm typ
 XRT0  ta  s0   vss rhigh w=0.5u l={LRT}                                         $ bit 0: one unit

@@ -26,7 +26,7 @@ set NF_LD  32
 set L_LD   0.4
 set W_RS   0.5             ;# rsil divider width
 set L_RA   679.0           ;# XRAP XRAN
-set L_R2   143.7           ;# XR2
+set L_R2   138.7           ;# XR2
 set W_RT   0.5             ;# rhigh trim unit
 set L_RT   49.8
 set N_RT   {1 2 4 8}       ;# units of the trim branches t0..t3
