@@ -6,17 +6,17 @@ niala-mdac bias_vdd: output currents of the bias block against vdd, plain diode 
 * ---------------------------------------------------------------------------
 * Each block has its own supply and its own 20 uA bench current. Output
 * currents, each read from a device at the amplifier's own bias:
-*   i_pair   replica of the input pair (32/0.4 um, 8 fingers), gate on vbn,
+*   i_pair   replica of the input pair (80/0.4 um, 20 fingers), gate on vbn,
 *            drain at 0.6 V (the amplifier's drain level)
-*   i_tap    replica of a tap sink and its cascode (XTA 1.4/2, XTAC
+*   i_tap    replica of a tap sink and its cascode (XTA 0.8/2, XTAC
 *            1.4/0.5 um; gates on vcn, vcnc), drain at the tap level
 *   i_nmir   the NMOS mirror from vbn (XMM)
 *   i_vcn    the branch into vcn's diode (XMPM)
 *   i_vcnc   the branch into vcnc's generator (XMPC)
 *   idd      all current from the block's supply, the bench current included
 * The tap level is vdd - Vsg of a PMOS diode at the amplifier load's current
-* density (one 5 um finger of the 80/0.3 um, 16-finger load at 24 uA, 1/16
-* of 0.39 mA), copied to each sink replica by a unity-gain source; m_sink
+* density (one 5 um finger of the 160/0.4 um, 32-finger load at 12.5 uA,
+* 1/32 of 0.4 mA), copied to each sink replica by a unity-gain source; m_sink
 * and m_casc are the sink's and its cascode's Vds - Vdsat there.
 * A figure ending _1v08, _1v2, _1v32 is at that vdd; _spread_pct is
 * 100*(max - min)/(value at 1.2 V) over the three. plain_ marks the plain
@@ -34,13 +34,13 @@ niala-mdac bias_vdd: output currents of the bias block against vdd, plain diode 
 * An operating point that leaves vbn below 0.1 V stops the run with an error.
 
 * --- parameters ------------------------------------------------------------
-.param vdrain=0.6 itap=24u
+.param vdrain=0.6 itap=12.5u
 
 * --- plain-diode block, bench-local copy of the replaced one ---------------
 .subckt bias_plain ibias vbn vcn vcnc vcm vdd vss
-XMD   ibias vbn   vss vss sg13_lv_nmos w=2u   l=0.4u
+XMD   ibias vbn   vss vss sg13_lv_nmos w=4u   l=0.4u
 XRF   ibias vbn   vss rppd          w=0.5u l=9.3u
-XMM   pd    vbn   vss vss sg13_lv_nmos w=0.5u l=0.4u
+XMM   pd    vbn   vss vss sg13_lv_nmos w=1u   l=0.4u
 XMPD  pd    pd    vdd vdd sg13_lv_pmos w=1u   l=1u
 XMPM  vcn   pd    vdd vdd sg13_lv_pmos w=1u   l=1u
 XMCN  vcn   vcn   vss vss sg13_lv_nmos w=1u   l=2u
@@ -64,30 +64,30 @@ XP    ibiasp vbnp vcnp vcncp vcmp vddp 0 bias_plain
 
 * --- probes: pair replicas -------------------------------------------------
 Vap   dr    dpr   0
-XPR   dpr   vbn   0   0   sg13_lv_nmos w=32u  l=0.4u ng=8
+XPR   dpr   vbn   0   0   sg13_lv_nmos w=80u  l=0.4u ng=20
 Vapp  dr    dprp  0
-XPRP  dprp  vbnp  0   0   sg13_lv_nmos w=32u  l=0.4u ng=8
+XPRP  dprp  vbnp  0   0   sg13_lv_nmos w=80u  l=0.4u ng=20
 
 * --- probes: tap level and tap sink replicas -------------------------------
-XTL   tl    tl    vddr vddr sg13_lv_pmos w=5u l=0.3u
+XTL   tl    tl    vddr vddr sg13_lv_pmos w=5u l=0.4u
 Itl   tl    0     {itap}
 Et    tx    0     tl  0   1
 Vat   tx    ts    0
 XSC   ts    vcnc  nsa 0   sg13_lv_nmos w=1.4u l=0.5u
-XSA   nsa   vcn   0   0   sg13_lv_nmos w=1.4u l=2u
+XSA   nsa   vcn   0   0   sg13_lv_nmos w=0.8u l=2u
 Etp   txp   0     tl  0   1
 Vatp  txp   tsp   0
 XSCP  tsp   vcncp nsap 0  sg13_lv_nmos w=1.4u l=0.5u
-XSAP  nsap  vcnp  0   0   sg13_lv_nmos w=1.4u l=2u
+XSAP  nsap  vcnp  0   0   sg13_lv_nmos w=0.8u l=2u
 
 * --- probes: cascoded pair diode -------------------------------------------
 Vddc  vddc  0 {vdd}
 Icd   vddc  cdt   20u
-XCDC  cdt   vddc  cdx 0   sg13_lv_nmos w=2u   l=0.4u
-XCDD  cdx   cdt   0   0   sg13_lv_nmos w=2u   l=0.4u
+XCDC  cdt   vddc  cdx 0   sg13_lv_nmos w=4u   l=0.4u
+XCDD  cdx   cdt   0   0   sg13_lv_nmos w=4u   l=0.4u
 Vcs   cds   0     0.5
 Icn   vddc  cdg   20u
-XCDN  cdg   cdg   cds 0   sg13_lv_nmos w=8u   l=0.4u ng=4
+XCDN  cdg   cdg   cds 0   sg13_lv_nmos w=16u  l=0.4u ng=4
 
 * --- control ---------------------------------------------------------------
 .control

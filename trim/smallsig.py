@@ -15,10 +15,12 @@ through 1 MH inductors (open at every frequency that counts):
 
 The top plates float in p2. Their common mode is held, and their
 difference is set by a DC servo that brings the residue to the transient's:
-vx_d = K*(vres - target). With K = 1 the servo line is far steeper than any
-open-loop characteristic, so the operating point is unique even for an
-over-cancelled code, whose open-loop characteristic is S-shaped (K = 10
-made ngspice's operating point fail); the servo acts through 1 GH, so that
+vx_d = K*(vres - target). With K = 0.3 the servo line is steeper than the
+open-loop characteristic wherever its gain exceeds 1/K = 3.3, so the
+operating point is unique even for an over-cancelled code, whose open-loop
+characteristic is S-shaped (K = 10 made ngspice's operating point fail, and
+K = 1 at slow_cold, code 6, on the extracted core; K = 0.3 reached the same
+points within 5 uV of residue where K = 1 converged); the servo acts through 1 GH, so that
 at 10 kHz it injects less than 1e-3 of the current in the top plates'
 capacitance. The operating point's output common mode must lie within 2 %
 of the transient's (the bias lines still recover from each cycle's clock
@@ -41,7 +43,7 @@ from . import bench
 
 HOLD_L = "1Meg"          # henry: holds of switch gates, latches, vcm
 SERVO_L = "1G"           # henry: the top plates' servo
-SERVO_K = 1              # V/V, vx_d per volt of residue error
+SERVO_K = 0.3            # V/V, vx_d per volt of residue error
 F_A0 = "10k"             # frequency of the small-signal gain
 OCM_TOL = 2e-3           # V: the operating point reproduces the transient's
 # the load stage in its sampling phase, as the loop sees it: two
@@ -73,10 +75,11 @@ def _load_node(n):
     return n.startswith("xld.") or n in ("ldh", "ldl")
 
 
-def deck(header, netlist, code, levels, vin, load=True, pm=False, nodeset=False):
+def deck(header, netlist, code, levels, vin, part, load=True, pm=False, nodeset=False):
     """levels: node -> V for LEVELS and voutp/voutn, plus 'vres' (the
     servo's target). load=False leaves the load stage out (a DC deck: it
-    carries no current in this state, and the stage's draw stays)."""
+    carries no current in this state, and the stage's draw stays). part:
+    one analysis a deck (PARTS)."""
     b = bench.trim_bits(code)
     held = [n for n in HELD if load or not _load_node(n)]
     holds = "\n".join(f"Lh{k} {n} hh{k} {HOLD_L}\nVh{k} hh{k} 0 {levels[n]:.7f}"
@@ -90,19 +93,28 @@ def deck(header, netlist, code, levels, vin, load=True, pm=False, nodeset=False)
 Ibl  vddl libias 20u
 Vclkn clkn_s 0 {vdd}
 """ if load else ""
-    sweeps = f"""alter v.xdut.vlgp ac = 0.5
+    fsweep = "dec 40 10k 20G" if pm else f"lin 1 {F_A0} {F_A0}"
+    a10k = "a[0]" if pm else "a"          # the sweep's first point is F_A0
+    analysis = {
+        "op": """op
+let vres = v(voutp) - v(voutn)
+let ocm = (v(voutp) + v(voutn))/2
+echo OPPT $&vres $&ocm
+""",
+        "acv": f"""alter v.xdut.vlgp ac = 0.5
 alter v.xdut.vlgn ac = -0.5
-ac dec 40 10k 20G
+ac {fsweep}
 wrdata lg_v.txt real(v(xdut.vxp)-v(xdut.vxn)) imag(v(xdut.vxp)-v(xdut.vxn)) real(v(xdut.ap)-v(xdut.an)) imag(v(xdut.ap)-v(xdut.an))
-alter v.xdut.vlgp ac = 0
-alter v.xdut.vlgn ac = 0
-alter iip ac = 0.5
+""",
+        "aci": f"""alter iip ac = 0.5
 alter iin ac = -0.5
-ac dec 40 10k 20G
+ac {fsweep}
 wrdata lg_i.txt real(i(v.xdut.vlgp)-i(v.xdut.vlgn)) imag(i(v.xdut.vlgp)-i(v.xdut.vlgn))
-""" if pm else """alter iip ac = 0.5
-alter iin ac = -0.5
-"""
+let a = -(v(voutp) - v(voutn))/(v(xdut.ap) - v(xdut.an))
+let ar = real({a10k})
+echo A0SS $&ar
+""",
+    }[part]
     loadrc = (f"""* --- the load stage's sampling input ---
 Rldp voutp nldp {LOAD_R}
 Cldp nldp 0 {LOAD_C}
@@ -137,15 +149,8 @@ Iin 0 xdut.vxn dc 0 ac 0
 .control
 let fp = {bench.FINGERPRINT}
 echo FINGERPRINT $&fp
-op
-let vres = v(voutp) - v(voutn)
-let ocm = (v(voutp) + v(voutn))/2
-echo OPPT $&vres $&ocm
-{sweeps}ac lin 1 {F_A0} {F_A0}
-let a = -(v(voutp) - v(voutn))/(v(xdut.ap) - v(xdut.an))
-let ar = real(a)
-echo A0SS $&ar
-.endc
+optran 1 1 1 100p 5n 0
+{analysis}.endc
 .end
 """
 
@@ -156,6 +161,12 @@ echo A0SS $&ar
 # typ, code 7); the transient operating point that ngspice tries last is
 # cut short, since it does not converge here either
 ATTEMPTS = (False, True)
+# one analysis a deck: a second operating point in the same run (before an
+# ac) starts from the first one's end state, and at fast_cold, code 2, its
+# gmin and source stepping failed and the transient operating point ran
+# for over 10 minutes where the first had converged in 11 s. The decks
+# differ only in their ac sources, so each solves the same operating point.
+PARTS = {False: ("op", "aci"), True: ("op", "acv", "aci")}
 
 
 def _run(code, levels, vin, folder, name, load, pm):
@@ -164,25 +175,31 @@ def _run(code, levels, vin, folder, name, load, pm):
     for k, nodeset in enumerate(ATTEMPTS):
         tag = name if k == 0 else f"{name}_nodeset"
         sub = os.path.join(folder, tag)
-        text = deck(header, netlist, code, levels, vin, load, pm, nodeset)
-        text = text.replace("\nop\n", "\noptran 1 1 1 100p 5n 0\nop\n", 1)
-        log = bench.run_ngspice(text, sub, tag)
         try:
-            a0, fp = _read(log, tag, levels)
-            return a0, fp, sub
+            fps, a0 = set(), None
+            for part in PARTS[pm]:
+                text = deck(header, netlist, code, levels, vin, part, load, pm, nodeset)
+                log = bench.run_ngspice(text, sub, f"{tag}_{part}")
+                bench.check_log(log, f"{tag}_{part}")
+                fps.add(bench.fingerprint(log, f"{tag}_{part}"))
+                if part == "op":
+                    _check_op(log, f"{tag}_{part}", levels)
+                if part == "aci":
+                    a0 = _read_a0(log, f"{tag}_{part}")
+            if len(fps) != 1:
+                raise bench.BenchError(f"{tag}: the mismatch fingerprint differs "
+                                       f"between its decks: {sorted(fps)}")
+            return a0, fps.pop(), sub
         except bench.BenchError as e:
             errors.append(str(e))
     raise bench.BenchError("; ".join(errors))
 
 
-def _read(log, name, levels):
-    bench.check_log(log, name)
-    fp = bench.fingerprint(log, name)
+def _check_op(log, name, levels):
+    """The operating point reproduces the transient's (OCM_TOL, residue)."""
     op = [l.split()[1:] for l in log.splitlines() if l.startswith("OPPT ")]
-    a0 = [l.split()[1:] for l in log.splitlines() if l.startswith("A0SS ")]
-    if len(op) != 1 or len(a0) != 1 or len(op[0]) != 2 or len(a0[0]) != 1:
-        raise bench.BenchError(f"{name}: no operating point or ac reading "
-                               f"(see {name}/{name}.log)")
+    if len(op) != 1 or len(op[0]) != 2:
+        raise bench.BenchError(f"{name}: no operating point (see {name}.log)")
     vres_op, ocm_op = float(op[0][0]), float(op[0][1])
     if abs(ocm_op - levels["ocm"]) > OCM_TOL:
         raise bench.BenchError(
@@ -193,7 +210,13 @@ def _read(log, name, levels):
         raise bench.BenchError(
             f"{name}: residue {vres_op:.5f} V at the operating point against "
             f"{levels['vres']:.5f} V in the transient: the servo did not hold")
-    return float(a0[0][0]), fp
+
+
+def _read_a0(log, name):
+    a0 = [l.split()[1:] for l in log.splitlines() if l.startswith("A0SS ")]
+    if len(a0) != 1 or len(a0[0]) != 1:
+        raise bench.BenchError(f"{name}: no ac reading (see {name}.log)")
+    return float(a0[0][0])
 
 
 def small_signal(code, levels, vin, folder):
