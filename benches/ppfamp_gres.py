@@ -14,7 +14,7 @@ that configuration:
 The 4 uA sources stand for the bias block's PMOS mirror outputs (3.4 to
 4.9 uA over the corners); the diodes are its own, so vbn, vcn and vcnc
 follow the MOS corner as the bias block's do. Per code (t3..t0 set by four
-sources, one ngspice session), the ac current at 1 kHz gives per half
+sources, one ngspice run), the ac current at 1 kHz gives per half
 g_res = gdsn + gdsp + g_div - gmp*k (sign kept); gm is the pair's
 differential transconductance from the same source with the inputs driven.
 

@@ -1,9 +1,9 @@
 Design review: cases of the second reading
 ==========================================
 
-Cases found by reading the plan (issue 4) that held for the plan. Each is
-shown by a run and closed or left open in the project's review table,
-docs/review.md, which names the runs and their results.
+Cases found in a second reading of the plan that held for the plan. Each
+is shown by a run and closed or left open in the project's Design review
+table, which names the runs and their results.
 
 1. **An over-cancelled code could pass as valid.** Read at the normal end of
    p2, the settling error still at the amplifier's input adds a positive

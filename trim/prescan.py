@@ -8,7 +8,7 @@ across them. Its ac current at 1 kHz gives, per half,
 g_res = gdsn + gdsp + g_div - gmp*k (sign kept: negative is
 over-cancelled); the pair's differential transconductance gm comes from
 the same source with the inputs driven. The 16 codes are set by four trim
-sources in one ngspice session (alter, no reset: one sample).
+sources in one ngspice run (alter, no reset: one sample).
 
 Two users: the trim procedure, which takes the first code with g_res <= 0
 as its estimate of where the cancellation lies, before any transient of

@@ -132,6 +132,43 @@ CORNER`.
    8.8 to 10.5 mV over the corners), so in p2 the pair sits at the
    diode's gate voltage.
 
+8g. **Settling and gain lost at slow_hot once the core is extracted.** With
+   the diode at 5.5 um (mirror ratio 14.5) the chosen code 11 read a gain
+   of 1.9791 against the row's 1.984 (trim on the extracted core,
+   slow_hot); its gain after a long hold was 1.9906, and the residue took
+   about 9.1 ns to come within 0.75 mV. *Cause:* the extraction took the
+   output capacitance from 347 to 526 fF a side (about 127 fF of wiring,
+   61 fF of the replicas' junctions drawn as separate fingers) and the
+   loop's unity-gain frequency down by 21 %. *Fix:* the bias diode at 4 um
+   (ratio 20): 7.85 ns at code 11 (scratch, slow_hot, extracted core);
+   the supply current at typ rose from 0.847 to 1.106 mA, against 1.2
+   (bench power, typ, extracted core). At the
+   chosen code 12 after the next item the gain reads 1.9848 (trim,
+   slow_hot, run TRIM5), 1.9884 after a long hold (scratch): the settling
+   costs 0.18 %, the chord a0 of 587 the rest.
+8h. **Trim range off centre on the extracted core.** With the new mirror
+   ratio the cancellation moved below code 0 at slow_cold and fast_cold
+   (code 0 over-cancelled: small-signal a0 -20422 and -1512) while
+   slow_hot cancelled at code 10 (trim on the extracted core). *Cause:*
+   more pair current, and the extraction's per-finger devices. *Fix:* the
+   middle arm 143.7 to 138.7 um, which adds a fixed share of g_div worth
+   3 to 5 steps (more at the cold corners, where rhigh's step is
+   smallest): chosen codes typ 7, slow_hot 12, slow_cold 5, fast_cold 2,
+   fast_hot 7 (run TRIM5). Scratch runs with the arm scaled: 0.95 of
+   143.7 um gave codes 4 to 14, 0.92 ran out of codes at slow_hot.
+8i. **The trim range does not span the crossing corners** (open). With the
+   passives against the MOS, x_ff_wcs is over-cancelled at every code
+   (g_res -34.7 uS at code 0) and x_ss_bcs under-cancelled at every code
+   (+12.1 uS at code 15; run CROSS1). *Cause:* the five corners pair fast
+   MOS with bcs passives and slow MOS with wcs, and the divider's drift
+   follows that pairing: rsil's g_div falls 25 % from bcs to wcs with
+   nothing in the MOS to follow it (-29 uS at code 15), and the rhigh
+   units against the rsil middle arm add -21 uS at code 0. About 27 steps
+   in all; no unit and arm length closes it under gm/500 (unit 20 um:
+   step 1.13 to 1.35 of gm/500). A fifth trim bit (16 more units, unit
+   40 um, arm 145 um) does in a scratch run: codes 3 to 30 of 32, largest
+   step 0.81 of gm/500. Pending (crossings:spec:ppfamp_trim_range).
+
 ## Switches and common mode (mdac_sw, bias)
 
 9. **Transmission gates dead at mid-rail at slow_cold.** At 0.53 V, 1.08 V,
@@ -162,12 +199,12 @@ CORNER`.
     a cascode Vdsat below its own gate vbn; the pair's drain is at vcm, 57 /
     148 / 229 / 310 mV above vbn at slow_hot / typ / fast_cold / fast_hot
     and 37 mV below it only at slow_cold, so a cascoded diode moves the
-    mismatch the wrong way (bench bias_vdd: with the cascode gate at vdd,
-    XMD's drain 0.45 V against vbn 0.526 V at slow_cold, 0.35 V against
-    0.383 V at fast_hot). *Cause:* holding the drain at the amplifier's
-    level would need a cascode gate at vx + Vgs (1.09 V, or 0.99 V with a
-    cascode four times wider, at slow_cold and 1.08 V: bench bias_vdd,
-    cdiode_vg_need_v), leaving no room for the current source that makes
+    mismatch the wrong way (bench bias_vdd, run REVIEW2: with the cascode
+    gate at vdd, XMD's drain 0.441 V against vbn 0.476 V at slow_cold,
+    0.299 V against 0.321 V at fast_hot). *Cause:* holding the drain at
+    the amplifier's level would need a cascode gate at vx + Vgs (0.95 V
+    with a cascode four times XMD's width at slow_cold and 1.08 V:
+    cdiode_vg_need_v), leaving 129 mV for the current source that makes
     it, and a level shift of vcm - vbn + Vdsat that spans about 0.07 V
     (slow_cold) to 0.5 V (fast_hot at 1.32 V): the spread follows vdd and
     the PMOS load's Vsg, not the NMOS, so a fixed shift only changes the
@@ -175,9 +212,9 @@ CORNER`.
     slow_cold, 1.08 V (an NMOS pair needs vcm >= Vgs + Vdsat, about 0.65 V;
     a PMOS pair in deep weak inversion about 1.05 V) and would load vbn.
     *Fix:* XMD stays a plain diode; every other branch the bench current
-    feeds is cascoded. The pair's current then moves 371 to 393 uA (5.8 %)
-    over vdd 1.08 to 1.32 V at slow_cold and 381 to 396 uA (3.9 %) at
-    fast_hot in the amplifier's operating point.
+    feeds is cascoded: over vdd 1.08 to 1.32 V those currents move 0.6 to
+    2.5 % at slow_cold and fast_hot against 11 to 18 % in the plain block
+    (bench bias_vdd, run REVIEW2).
 11c. **Tap sink at its saturation edge with a provisional vcnc** (sink
     margin -1.8 to +12.6 mV at slow_cold). *Cause:* the 0.5/4 diode put the
     sink drain at 0.17 V against a Vdsat of 0.17 V. *Fix:* the Vgs + I*R
@@ -379,6 +416,15 @@ CORNER`.
     1 kohm; the small-signal and loop-gain decks hold the bias lines at
     the transient's levels (their common mode then within 2 mV of it) and
     take the levels of the trim's own transient.
+30f. **A second operating point in one ngspice run did not converge.** The
+    loop-gain deck's op converged in 11 s (source stepping) at fast_cold,
+    code 2, on the extracted core, and the ac after it, which solves its
+    own operating point from the first one's end state, failed gmin and
+    source stepping and ran the transient operating point for over 10
+    minutes. *Fix:* one analysis a deck (the op, then each ac, from the
+    same netlist). Then slow_cold, code 6, failed its first operating point
+    with the servo at K = 1; K = 0.3 converged at once and gave the same
+    points within 5 uV of residue at the other corners' codes.
 
 ## Drawn core (layout)
 
