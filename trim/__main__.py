@@ -82,6 +82,7 @@ def main():
     print(f"codes_measured = {len(trim.results)}")
     print(f"transients = {trim.rounds}")
     print(f"small_signal_runs = {trim.ss_runs}")
+    print(f"small_signal_no_op = {trim.ss_no_op}")
     if sample:
         return 0
     # the latch run at the chosen code, with the middle code if it was not

@@ -27,6 +27,9 @@ nearest 2 among the codes below the first invalid one (trim/select.py).
    code down, over the codes whose chord is positive or unsettled, until
    it is positive (below cancellation it stays positive: the codes below
    take no part unless select.next_codes() asks for them). A code whose
+   operating point no attempt finds (near cancellation the DC problem is
+   near-singular) is not shown positive: it is rejected, and counted in
+   small_signal_no_op. A code whose
    chord is not settled but whose small-signal gain is positive is
    measured again with LONG_HOLD, and counts as invalid if it still is not
    settled.
@@ -149,6 +152,7 @@ class Trim:
         self.fp = None
         self.rounds = 0
         self.ss_runs = 0
+        self.ss_no_op = 0
 
     def _same_sample(self, fp, what):
         self.fp = self.fp or fp
@@ -172,8 +176,19 @@ class Trim:
         return res
 
     def _small_signal(self, r):
-        r.a0_ss, fp = smallsig.small_signal(r.code, r.levels, VIN_A, self.folder)
+        """a0_ss of one code. Where no attempt finds the code's operating
+        point, its small-signal gain is not shown positive, so the code is
+        rejected (a0_ss nan) and the search goes on below it."""
         self.ss_runs += 1
+        try:
+            r.a0_ss, fp = smallsig.small_signal(r.code, r.levels, VIN_A, self.folder)
+        except smallsig.OperatingPointError as e:
+            self.ss_no_op += 1
+            self._same_sample(e.fp, f"small signal of code {r.code}")
+            r.a0_ss = math.nan
+            self.log(f"# code {r.code:2d}: no small-signal operating point, "
+                     f"rejected ({e})")
+            return
         self._same_sample(fp, f"small signal of code {r.code}")
         self.log(f"# code {r.code:2d}: small-signal a0 {r.a0_ss:.1f}")
 

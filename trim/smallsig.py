@@ -13,9 +13,13 @@ through 1 MH inductors (open at every frequency that counts):
 * the comparators' latch nodes (their decision) and the load's held code;
 * the stage's vcm hold node.
 
-The top plates float in p2. Their common mode is held, and their
-difference is set by a DC servo that brings the residue to the transient's:
-vx_d = K*(vres - target). With K = 0.3 the servo line is steeper than the
+The top plates float in p2. Each is held at the transient's level (their
+difference there carries the amplifier's offset, several mV in a mismatch
+sample), moved by a DC servo that brings the residue to the transient's:
+vx_d = vx_d(transient) + K*(vres - target). Centred on the common mode
+alone, the servo left a residue error of the offset over K, and most
+mismatch samples at slow_cold failed the residue check or the operating
+point. With K = 0.3 the servo line is steeper than the
 open-loop characteristic wherever its gain exceeds 1/K = 3.3, so the
 operating point is unique even for an over-cancelled code, whose open-loop
 characteristic is S-shaped (K = 10 made ngspice's operating point fail, and
@@ -86,7 +90,7 @@ def deck(header, netlist, code, levels, vin, part, load=True, pm=False, nodeset=
                       for k, n in enumerate(held))
     start = (".nodeset " + " ".join(f"v({n})={levels[n]:.6f}" for n in START)
              if nodeset else "")
-    vxcm = (levels["xdut.vxp"] + levels["xdut.vxn"]) / 2
+    vxp, vxn = levels["xdut.vxp"], levels["xdut.vxn"]
     k2 = SERVO_K / 2
     err = f"(v(voutp) - v(voutn) - {levels['vres']:.7f})"
     supplies = """Vddl vddl 0 {vdd}
@@ -137,11 +141,11 @@ Vt3 t3 0 {{{b[3]}*vdd}}
 * --- holds at the transient's levels ---
 {holds}
 {start}
-* top plates: common mode held, difference servoed to the target residue
+* top plates: at the transient's levels, servoed to the target residue
 Lsp xdut.vxp hsp {SERVO_L}
 Lsn xdut.vxn hsn {SERVO_L}
-Bsp hsp 0 V = {vxcm:.7f} + {k2}*{err}
-Bsn hsn 0 V = {vxcm:.7f} - {k2}*{err}
+Bsp hsp 0 V = {vxp:.7f} + {k2}*{err}
+Bsn hsn 0 V = {vxn:.7f} - {k2}*{err}
 {loadrc}* --- shunt current injection (ac only) ---
 Iip 0 xdut.vxp dc 0 ac 0
 Iin 0 xdut.vxn dc 0 ac 0
@@ -149,7 +153,7 @@ Iin 0 xdut.vxn dc 0 ac 0
 .control
 let fp = {bench.FINGERPRINT}
 echo FINGERPRINT $&fp
-optran 1 1 1 100p 5n 0
+optran 1 1 1 1p 1p 0
 {analysis}.endc
 .end
 """
@@ -158,9 +162,13 @@ optran 1 1 1 100p 5n 0
 # operating-point attempts, in order: without nodesets (converged in 5 s
 # where the nodesets made gmin and source stepping fail: slow_cold, code 8,
 # no load), then with them (converged directly where the first failed:
-# typ, code 7); the transient operating point that ngspice tries last is
-# cut short, since it does not converge here either
-ATTEMPTS = (False, True)
+# typ, code 7). The transient operating point that ngspice tries last
+# is cut to 1 ps: wherever it finished (6 decks of 8 mismatch samples at
+# slow_cold) it had reached another point (outputs 0.21 to 1.08 V of
+# common mode, or a residue of 0.1 to 0.66 V), after minutes. Holding the outputs
+# at the transient's levels as a third attempt did not converge either (a
+# mismatch sample at slow_cold, code 6). (nodeset, folder suffix)
+ATTEMPTS = ((False, ""), (True, "_nodeset"))
 # one analysis a deck: a second operating point in the same run (before an
 # ac) starts from the first one's end state, and at fast_cold, code 2, its
 # gmin and source stepping failed and the transient operating point ran
@@ -169,45 +177,61 @@ ATTEMPTS = (False, True)
 PARTS = {False: ("op", "aci"), True: ("op", "acv", "aci")}
 
 
+class OperatingPointError(bench.BenchError):
+    """No attempt found the transient's operating point (ngspice did not
+    converge, or converged elsewhere). fp: the mismatch fingerprint that
+    the decks printed."""
+
+    def __init__(self, text, fp=None):
+        super().__init__(text)
+        self.fp = fp
+
+
+# what ngspice prints when no method found an operating point
+NO_OP = ("The operating point could not be simulated", "Transient op failed")
+
+
 def _run(code, levels, vin, folder, name, load, pm):
     header, netlist = bench.signoff_files()
-    errors = []
-    for k, nodeset in enumerate(ATTEMPTS):
-        tag = name if k == 0 else f"{name}_nodeset"
+    errors, fps = [], set()
+    for nodeset, suffix in ATTEMPTS:
+        tag = name + suffix
         sub = os.path.join(folder, tag)
         try:
-            fps, a0 = set(), None
+            a0 = None
             for part in PARTS[pm]:
                 text = deck(header, netlist, code, levels, vin, part, load, pm, nodeset)
                 log = bench.run_ngspice(text, sub, f"{tag}_{part}")
-                bench.check_log(log, f"{tag}_{part}")
                 fps.add(bench.fingerprint(log, f"{tag}_{part}"))
+                if len(fps) != 1:
+                    raise bench.BenchError(f"{tag}: the mismatch fingerprint differs "
+                                           f"between its decks: {sorted(fps)}")
+                if any(t in log for t in NO_OP):
+                    raise OperatingPointError(f"{tag}_{part}: no operating point")
+                bench.check_log(log, f"{tag}_{part}")
                 if part == "op":
                     _check_op(log, f"{tag}_{part}", levels)
                 if part == "aci":
                     a0 = _read_a0(log, f"{tag}_{part}")
-            if len(fps) != 1:
-                raise bench.BenchError(f"{tag}: the mismatch fingerprint differs "
-                                       f"between its decks: {sorted(fps)}")
-            return a0, fps.pop(), sub
-        except bench.BenchError as e:
+            return a0, next(iter(fps)), sub
+        except OperatingPointError as e:
             errors.append(str(e))
-    raise bench.BenchError("; ".join(errors))
+    raise OperatingPointError("; ".join(errors), next(iter(fps)))
 
 
 def _check_op(log, name, levels):
     """The operating point reproduces the transient's (OCM_TOL, residue)."""
     op = [l.split()[1:] for l in log.splitlines() if l.startswith("OPPT ")]
     if len(op) != 1 or len(op[0]) != 2:
-        raise bench.BenchError(f"{name}: no operating point (see {name}.log)")
+        raise OperatingPointError(f"{name}: no operating point (see {name}.log)")
     vres_op, ocm_op = float(op[0][0]), float(op[0][1])
     if abs(ocm_op - levels["ocm"]) > OCM_TOL:
-        raise bench.BenchError(
+        raise OperatingPointError(
             f"{name}: output common mode {ocm_op:.4f} V at the operating "
             f"point, {levels['ocm']:.4f} V in the transient: more than "
             f"{OCM_TOL * 1e3:.0f} mV apart")
     if abs(vres_op - levels["vres"]) > 1e-3:
-        raise bench.BenchError(
+        raise OperatingPointError(
             f"{name}: residue {vres_op:.5f} V at the operating point against "
             f"{levels['vres']:.5f} V in the transient: the servo did not hold")
 

@@ -71,9 +71,13 @@ def trim_typ(run):
     ax.set_xlabel("trim code")
     ax.set_ylabel("interstage gain")
     ax2 = ax.twinx()
-    ax2.plot(code, [float(r["a0"]) for r in rows], "s--", color="C1", ms=3, label="a0 (signed)")
+    ax2.plot(code, [float(r["a0"]) for r in rows], "s--", color="C1", ms=3,
+             label="a0, chord (signed)")
+    ss = [(int(r["code"]), float(r["a0_ss"])) for r in rows if r["a0_ss"] not in ("", "nan")]
+    ax2.plot([c for c, _ in ss], [a for _, a in ss], "^:", color="C2", ms=4,
+             label="a0, small signal (signed)")
     ax2.set_yscale("symlog", linthresh=100)
-    ax2.set_ylabel("a0 after the hold (V/V)")
+    ax2.set_ylabel("open-loop gain (V/V)")
     ax.set_title("Trim at typ: stepped codes (bench trim)")
     ax.legend(loc="lower left", fontsize=7)
     ax2.legend(loc="lower right", fontsize=7)

@@ -8,8 +8,10 @@ cells, a bias block and a foreground trim procedure in Python. Every block
 is a hand-written SPICE subcircuit on sg13_lv MOS at 1.2 V (cells/).
 
 It is an IP in progress: the whole stage works at transistor level and is
-trimmed at each corner; the real-number model, the logic through OpenROAD,
-the drawn core and the datasheet come with later issues. What is open
+trimmed at each corner, with its core (the amplifier with its trim
+resistors, and the capacitor pair) drawn in Magic from the kit's device
+generators and simulated from its extraction. The real-number model, the
+logic through OpenROAD and the datasheet are not built yet. What is open
 stands in signoff/pending.
 
 ## Block diagram
@@ -50,6 +52,10 @@ The project needs `signoff`, the project's sign-off tool (`signoff help`):
 .ci/run does the same after `make test`. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 stands in signoff/pending.
+
+The drawn core (build products, never committed): `make layout` builds
+build/layout/mdac_caps.gds and ppfamp.gds from layout/*.tcl (Magic, with
+KLayout for one fix-up); .ci/run builds them before the sign-off.
 
 Longer runs, recorded in the results below: `make review` (every bench
 that no row uses, nominal at the five corners), then `make results` (the
@@ -162,9 +168,10 @@ The 40 mismatch trims at slow_cold take most of CI's 64.5 minutes.
 | folder | what |
 |---|---|
 | cells/ | one hand-written subcircuit a file: bias, bootsw, refladder, sacomp, clkgen, mdac_sw, mdac_caps, ppfamp; mdac_stage (top, included by the benches) |
-| trim/ | the foreground trim procedure: select.py (the decision), procedure.py (stepping the codes), bench.py (the two-stage bench), loopgain.py (phase margin), `python3 -m trim` (the trim bench) |
-| benches/ | ngspice decks and command benches: job, power, offset, noise, gres, cgd, headroom, sacomp_speed, bootsw, clkgen |
-| signoff/ | mdac.toml (configuration), mdac.limits.toml (locked copy of the specification's rows), pending (open items) |
-| tests/ | test_select.py with synthetic gain-versus-code tables in tests/cases/ |
-| docs/ | review.md (the design review's findings and their runs), failures.md (design failures), plots/ (PNG plots and make_plots.py, their generator), results_table.py (generator of the results tables) |
+| layout/ | mdac_caps.tcl and ppfamp.tcl (Magic Tcl placing the kit's generators, common centroid with dummies), gds_fix.py (KLayout: the layers Magic leaves out of rhigh) |
+| trim/ | the foreground trim procedure: select.py (the decision), procedure.py (stepping the codes), bench.py (the two-stage bench), prescan.py (the estimate from the amplifier alone), smallsig.py (small-signal gain and loop gain at the operating point), `python3 -m trim` (the trim bench) |
+| benches/ | ngspice decks and command benches: job, power, offset, noise, gres, cgd, headroom, bias_vdd, metastable, sacomp_speed, bootsw, clkgen, mdac_caps_ratio, ppfamp_gres |
+| signoff/ | mdac.toml (the stage), mdac_caps.toml and ppfamp.toml (the drawn cells, kind analog), crossings.toml (block benches at the crossing corners), mdac.limits.toml (locked copy of the specification's rows), pending (open items) |
+| tests/ | test_select.py with synthetic gain-versus-code tables in tests/cases/; planted faults in tests/faults/ |
+| docs/ | review.md (Design review table: findings, repairs, crossings, drawn core, cell notes), failures.md (Design failures), plots/ (PNG plots with their generators make_plots.py and layout_png.py), results_table.py (generator of the results tables) |
 | doc/ | design_review.rst (the cases of the plan's second reading that held) |

@@ -425,6 +425,19 @@ CORNER`.
     same netlist). Then slow_cold, code 6, failed its first operating point
     with the servo at K = 1; K = 0.3 converged at once and gave the same
     points within 5 uV of residue at the other corners' codes.
+30g. **Most mismatch samples at slow_cold without a small-signal operating
+    point.** In the first sign-off run on the extracted core 27 of the 33
+    samples that had finished failed the trim: the operating point missed
+    the transient's residue by 1.5 to 6 mV or did not converge. *Cause:*
+    the servo was centred on the top plates' common mode only, so it held
+    vx_d = 0 where the transient had vx_d = -Vos, the sample's offset, and
+    left a residue error of Vos/K. *Fix:* the servo is centred on each top
+    plate's transient level. Near cancellation some samples still find no
+    operating point, or another one (both outputs near vdd), in either
+    attempt (3 codes in 8 samples): such a code's small-signal gain is not
+    shown positive, so it is rejected and the search goes on below it
+    (small_signal_no_op counts them); the transient operating point, which
+    only ever reached other points, is cut short.
 
 ## Drawn core (layout)
 

@@ -1,40 +1,210 @@
 # Design review table of niala-mdac
 
-The findings of the design review of the plan (F1 to F9) and the cases of
-its second reading (cases 1 to 4), each with the run that shows it and its
-result; the cell notes at the end give the derivations behind the sizes of
-the schematic cells. A run is a bench of signoff/mdac.toml: `signoff run
-signoff/mdac.toml` runs the benches that the specification's rows use, at
-the rows' corners; `make review` runs the others at the five corners
-(`signoff sim signoff/mdac.toml BENCH --samples 0`). The
-figures below were read from the logs of the runs that the README's
-results name: CI2 (`signoff run signoff/mdac.toml` from `.ci/run` on a
-clean clone of commit 272973e: trim, job, power, offset) and REVIEW1
-(`signoff sim` of the other benches at the five corners, same cells and
-benches), on the schematics (no layout yet).
+The findings of the design review of the plan (F1 to F9), the cases of its
+second reading (cases 1 to 4), the repairs asked of the stage on a real
+netlist (items 1.0 to 1.7), the findings of the review of the second plan
+(R1 to R5), the crossing corners and the drawn core, each with the run that
+shows it and its result; the cell notes at the end give the derivations
+behind the sizes of the cells. A run is a bench of a configuration in
+signoff/: `signoff run` runs the benches that the rows use, at the rows'
+corners; `make review` runs the others at the five corners (`signoff sim
+signoff/mdac.toml BENCH --samples 0`). Every figure below is on the
+extracted core (mdac_caps and ppfamp from their layouts, the other cells as
+schematics) unless it says otherwise, and names its run (README, Results):
+
+- CI3: `bash .ci/run` on a clean clone of commit 97748ce with an empty
+  HOME (signoff run of every configuration: crossings, mdac, mdac_caps,
+  ppfamp);
+- REVIEW2: `make review` on the cells of the same commit (the benches that
+  no row uses, at the five corners);
+- TRIM5: `signoff sim signoff/mdac.toml trim --samples 0` at the five
+  corners on the cells of the same commit;
+- CROSS1: `signoff run signoff/crossings.toml` on the cells of commit
+  b1d93d0 (the same amplifier and layout).
 
 ## Findings of the plan's review
 
 | id | finding | run | result |
 |---|---|---|---|
-| F1 | input gate-drain capacitance acts as feedback capacitance | cgd: Cgd - Cn as a share of Cf, per corner | met: -0.028 % (fast_cold) to +0.015 % (slow_hot), budget 0.1 %. The pair is not cascoded (no headroom at 1.08 V); neutralising replicas, tuned to 15.4 um (Design failures, items 1 and 7) |
-| F2 | trim range against the drift of the cancellation | gres: g_res at each of the 16 codes, per corner; trim: chosen code per corner | met at the five corners: last code with g_res > 0 (small signal) typ 6, slow_hot 10, slow_cold 6, fast_cold 3, fast_hot 7; largest step against gm/500: typ 4.52/7.71, slow_hot 4.71/6.39, slow_cold 3.20/8.71, fast_cold 4.21/9.49, fast_hot 6.61/6.88 uS (plot docs/plots/gres.png). The trim (large-signal chord) chose typ 7, slow_hot 11, slow_cold 7, fast_cold 6, fast_hot 8: 4 or more codes from either end. Chosen code per mismatch sample: in the sample logs of trim at slow_cold |
-| F3 | divider pole leaves a slow tail | job: t_settle_ns at slow_hot, against the residue after a 20 ns hold | met: 6.09 ns at slow_hot against 8.0 (typ 5.33, slow_cold 5.23, fast_cold 4.86, fast_hot 5.85; plot docs/plots/settle.png). The divider is compensated (its tap share flat within 5 % to 1 GHz in a scratch run outside CI2: Design failures, item 5); the tail that missed the row in the previous sign-off run (8.42 ns) came from the open trim branches, RC stubs on the taps, and went with rhigh branches (Design failures, item 8b) |
-| F4 | headroom and common mode at slow_cold | headroom: margins at +-0.3 V a side, vcm | vcm (amplifier output common mode) typ 0.622, slow_hot 0.550, slow_cold 0.495, fast_cold 0.684, fast_hot 0.732 V: inside 0.45 to 0.75. Margins at slow_cold: NMOS 42 mV, PMOS 101 mV against 0.1 V on the NMOS: not met at +-0.3 V a side (it is at the +-0.2 V of the residue range). Pending (budget_headroom). Mid-rail switches are bootstrapped |
-| F5 | power bench counted the load stage | power: the load on its own supply | met: 0.868 mA at typ (CI2) against 1.2, the load stage on its own supply |
-| F6 | open-loop gain at a wrong operating point | trim: a0 as the signed chord from the trim transient | a0 at the chosen code: typ 978, slow_hot 963, slow_cold 1231, fast_cold 3470, fast_hot 735 (all >= 501.2). The model part (model.gain_err_pct) waits for the model: pending |
-| F7 | stale or late decision connects the wrong reference | job: levels at +-0.1 V and +-0.1 V +- 1 mV; mdac_sw decode | the decode selects only from products of decided rails (a pair that differs), so an undecided comparator leaves the Cs bottom plates floating. The job's threshold levels rebuild within the job row. The metastable-input run is not built yet: pending (review_f7_metastable) |
-| F8 | CI time | trim and job bench times | one code of the trim is one transient of the two-stage netlist, 101 ns simulated, 32 to 50 s on one core in CI2 (eight runs at once); a trim bench 7.5 to 10.8 minutes a corner, the job bench 12 to 14 (README, bench times). CI2 took 64.5 minutes on 8 cores, over the 30 aimed at, most of it the 40 mismatch trims at slow_cold |
-| F9 | gain compression | trim: gain_mid and gain at the chosen code | gain at the middle code: typ 1.9997, slow_hot 1.9769, slow_cold 2.0005, fast_cold 2.0046, fast_hot 1.9920 (over-cancelled where above the chosen code). The two-point against small-signal comparison is not printed yet: pending (review_f9_compression) |
+| F1 | input gate-drain capacitance acts as feedback capacitance | cgd: Cgd - Cn as a share of Cf, per corner | met: -0.029 % (fast_cold) to +0.042 % (slow_hot) against 0.1 % (REVIEW2). The pair is not cascoded (no headroom at 1.08 V); neutralising replicas of 40.4 um, sized on the extracted cell (Design failures, items 1, 7 and 8e) |
+| F2 | trim range against the drift of the cancellation | gres: g_res at each of the 16 codes; trim: chosen code | met at the five corners: last code with g_res > 0 (amplifier alone) typ 7, slow_hot 12, slow_cold 5, fast_cold 1, fast_hot 7; largest step against gm/500: typ 4.53/11.98, slow_hot 4.47/9.83, slow_cold 2.54/13.08, fast_cold 4.29/15.04, fast_hot 6.76/11.07 uS (REVIEW2). The trim chose typ 7, slow_hot 12, slow_cold 5, fast_cold 2, fast_hot 7 (TRIM5): 2 or more codes from either end. Not met at two crossing corners (below; Design failures, item 8i) |
+| F3 | divider pole leaves a slow tail | job: t_settle_ns at slow_hot | @F3@ |
+| F4 | headroom and common mode at slow_cold | headroom: margins at +-0.3 V a side, vcm | output common mode typ 0.599, slow_hot 0.519, slow_cold 0.483, fast_cold 0.683, fast_hot 0.710 V: inside 0.45 to 0.75. NMOS margin at slow_cold 57.2 mV against 0.1 V: not met at +-0.3 V a side (pending, budget_headroom); PMOS 125.0 mV there, 26.0 at fast_cold and -73.4 mV at fast_hot, where vcm is highest (REVIEW2). The probes find the amplifier's devices by their terminals on labelled nets (review R3) |
+| F5 | power bench counted the load stage | power: the load on its own supply | @F5@ |
+| F6 | open-loop gain at a wrong operating point | trim: a0, the smaller of the signed chord and the signed small signal at the operating point | a0 at the chosen code: typ 967, slow_hot 587, slow_cold 1269, fast_cold 1107, fast_hot 633 (TRIM5; all >= 501.2, the chord the smaller everywhere). The model part (model.gain_err_pct) waits for the model: pending |
+| F7 | stale or late decision connects the wrong reference | metastable: a comparator left undecided through p2, then a late decision | met at the five corners (REVIEW2): with one or both comparators undecided through p2 every select line stays below 2.2 mV, the references deliver at most 0.03 fC and the Cs bottom plates move at most 0.10 mV; a decision in the middle of p2 raises sel0 0.13 to 0.29 ns later, with selp and selm below 2.2 mV |
+| F8 | CI time | the whole .ci/run and each bench | @F8@ |
+| F9 | gain compression | trim: gain at the chosen code against gain_ss = 2/(1 + 1/T), T the small-signal loop gain at 10 kHz | compression 0.31 (typ), 0.50 (slow_hot), 0.26 (slow_cold), 0.29 (fast_cold), 0.30 % (fast_hot) against 0.15 % (TRIM5): not met, pending (review_f9_compression); its cause is gds near the triode edge of loads and pair at +-0.15 V a side (Design failures, item 8c). Gain at the middle code: typ 1.9956, slow_hot 1.9632, slow_cold 1.9984, fast_cold 2.0137, fast_hot 1.9937 |
 
 ## Cases of the second reading
 
 | case | what | run | result |
 |---|---|---|---|
-| 1 | a0 read at the end of p2 can accept an over-cancelled code | trim: a0 after a 10 ns hold (40 ns when its sign is not settled) | fixed. At typ (run CI2), code 8, over-cancelled, reads a0 = -12288 after the 40 ns retry hold (its sign was not settled after 10 ns) with a gain of 1.99966, nearer 2 than code 7's 1.99458, and is rejected; code 7 is chosen |
-| 2 | each trim code measured on a different mismatch draw | trim, mismatch samples | fixed. The codes are set by DC sources in otherwise identical decks with the same seed; the trim reads one device's delvto (the bias diode, a cell that stays schematic: review R3) at every code and stops if it changes |
+| 1 | a0 read at the end of p2 can accept an over-cancelled code | trim: a0 after a 10 ns hold (40 ns when its sign is not settled), and the small signal at the operating point | fixed. A code is rejected when its chord or its small-signal a0 is not positive; at typ (TRIM5) code 8 reads chord +2114 and small signal -2879, and is rejected; code 7 is chosen |
+| 2 | each trim code measured on a different mismatch draw | trim, mismatch samples | fixed. All codes of a trim in one transient, and the small-signal decks from the same netlist; each run prints one device's delvto (the bias diode, a cell that stays schematic: review R3) and the trim stops if it differs |
 | 3 | the registered code can differ from the reference used | mdac_sw | fixed in the stage: mdac_sw takes both rails of each comparator (their difference is the valid signal) and holds each decision in a set-reset latch from one valid decision to the next; the stage's dh, dl are those held codes. Registering them on p2's fall belongs to mdac_ctrl, not built yet (pending) |
-| 4 | the job bench never made a 0.4 V step | job: +-0.4 V inputs held 20 ns | fixed: t_settle_ns is read at the +-0.4 V levels against the residue after the hold (results above) |
+| 4 | the job bench never made a 0.4 V step | job: +-0.4 V inputs held 20 ns | fixed: t_settle_ns is read at the +-0.4 V levels against the residue after the hold |
+
+## Repairs on a real netlist
+
+| item | what | run | result |
+|---|---|---|---|
+| 1.0 | trim validity: the small-signal open-loop gain at the operating point | trim: a0_ss per measured code (trim_table.csv), a0 the smaller of chord and small signal | built: the small-signal deck holds the transient's levels and servoes the residue (trim/smallsig.py); chord and small-signal a0 at the chosen code: typ 967 / 4287, slow_hot 587 / 1478, slow_cold 1269 / 4216, fast_cold 1107 / 4242, fast_hot 633 / 1207 (TRIM5). The window tests in tests/cases/ put the first invalid code in each position |
+| 1.1 | cascoded bias mirror | bias_vdd: each output current at vdd 1.08, 1.2, 1.32 V, the plain diode beside it | the cascoded branches move 0.68 / 1.36 / 0.74 / 2.51 % (NMOS mirror, tap sink, vcn, vcnc) over vdd at slow_cold and 0.58 / 1.06 / 0.61 / 1.69 % at fast_hot, against 15.0 / 17.6 / 16.2 / 16.6 % and 11.2 / 12.4 / 12.0 / 13.0 % in the plain block (REVIEW2). The pair's diode stays plain: at slow_cold and 1.08 V a cascode holding its drain at the amplifier's level needs its gate at 0.95 V, 129 mV below vdd (Design failures, item 11b) |
+| 1.2 | junction areas from the finger geometry | every MOS of the cells | built: ad, as, pd, ps by the kit's own formulas (cell notes, junction areas); the drawn cells take theirs from the extraction |
+| 1.3 | estimated wire loads | cells/mdac_stage.spice and the cells | built: a capacitance with its basis on every net between blocks; the drawn core drops its own (its extraction carries 703 fF of wiring in ppfamp, ppfamp.wiring_fF in CI3's ppfamp sign-off) |
+| 1.4 | bench sources with their impedances | every bench of the stage | built: input 25 ohm a side, references 10 ohm a side with 20 pF, clock 50 ohm with 50 ps edges (trim/bench.py, power, offset, metastable and the rest) |
+| 1.5 | trim units as separate instances | ppfamp | built: 15 rhigh units, one instance each, drawn interleaved between the halves |
+| 1.6 | F7 and F9 | metastable; trim compression_pct | F7 met, F9 not met (table above) |
+| 1.7 | words and style | every cell, bench and document | the cells carry one ruled banner, grouped device lines with short reasons; derivations here and in Design failures |
+
+## Findings of the review of the second plan
+
+| id | finding | run | result |
+|---|---|---|---|
+| R1 | the chosen code can be over-cancelled at its own operating point | trim: signed small-signal a0 per code; dc_gain from the smaller | fixed (item 1.0): every chosen code has both a0 positive, and the rejected code above it a negative small signal (typ 8: -2879, slow_hot 13: -7357, slow_cold 6 and 7: negative, fast_cold 3: -4398, fast_hot 8: -8138; TRIM5) |
+| R2 | the model's gain formula misses a term at the fast corners | model.gain_err_pct with each term of G | not built: the model is not built yet (pending, mdac:spec:model_gain) |
+| R3 | the mismatch fingerprint probes a device in a drawn cell | the extracted runs themselves | fixed: the fingerprint is the bias diode's delvto (bias stays schematic), the headroom probes find devices by their terminals on labelled nets; every trim and job run of CI3 ran on the extracted core |
+| R4 | the stage-code register has no reset | Icarus reset test | not built: the logic is not built yet (pending, mdac_ctrl) |
+| R5 | CI does not fit 30 minutes | bench times; the whole CI | one transient a trim (all codes, the trim sources stepped during p1, one warm-up), an estimate from the amplifier alone and a window of three codes, no latch run or loop gain in mismatch samples; @R5@ |
+
+## Crossing corners
+
+Each block's shortest bench once at the four crossings of the
+architecture (corners closed): process against supply and
+temperature, and the MOS against the passives, off the diagonals of the
+five corners. The configuration is signoff/crossings.toml (kind models,
+the leaf cells as schematics, mdac_caps and ppfamp from their extracted
+layouts). Its rows are the budgets of the architecture's block table that
+each bench prints, and for the drawn cells the rows of their own
+configurations; no bound is eased.
+
+| corner | process | VDD | temp | res, cap | hbt |
+|---|---|---|---|---|---|
+| x_ss_cold | ss | 1.08 V | -40 C | typ | typ |
+| x_ff_lowv_hot | ff | 1.08 V | 85 C | typ | typ |
+| x_ss_bcs | ss | 1.08 V | 85 C | bcs | typ |
+| x_ff_wcs | ff | 1.32 V | -40 C | wcs | typ |
+
+x_ss_bcs takes slow_hot's supply and temperature, x_ff_wcs fast_cold's,
+each with the passives flipped against the MOS.
+
+**Run CROSS1.** `signoff run -j 2 signoff/crossings.toml` on the cells of
+commit b1d93d0 (GDS from `make layout`): 449 s on two cores, SIGNOFF FAIL
+before the pending rows below (7 of 12 rows met). The benches alone,
+`signoff sim signoff/crossings.toml BENCH --samples 0 -j 2`: bias_vdd 1 s,
+caps_ratio 1 s, ppfamp_gres 8 s, clkgen 29 s, bootsw 61 s, sacomp_speed
+157 s, metastable 179 s. The five-corner figures are from `signoff sim`
+of the same benches on the same cells (signoff/mdac.toml; ppfamp_gres and
+caps_ratio from signoff/ppfamp.toml and signoff/mdac_caps.toml at typ,
+slow_hot and fast_cold; ppfamp at slow_cold and fast_hot from the same
+deck on the same extracted netlist, which gives the three configured
+corners to the digit).
+
+| block | row (figure) | budget | five corners | x_ss_cold | x_ff_lowv_hot | x_ss_bcs | x_ff_wcs |
+|---|---|---|---|---|---|---|---|
+| bias | bias_current (bias_vdd.idd_1v32_ua, uA) | <= 60 | 32.9 to 38.1 | 32.7 met | 38.3 met | 34.8 met | 36.8 met |
+| bootsw | bootsw_ron (bootsw.ron_max_ohm) | <= 150 | 63.7 to 120.0 | 117.0 met | 98.6 met | 124.0 met | 62.4 met |
+| bootsw | bootsw_flatness (bootsw.ron_flat_pct, %) | <= 10 | 6.4 to 15.9 (slow_cold) | 16.3 unmet | 12.3 unmet | 9.5 met | 6.8 met |
+| sacomp | sacomp_decision (sacomp_speed.t_dec_ns) | <= 0.5 | 0.255 to 0.780 (slow_cold) | 0.777 unmet | 0.359 met | 0.636 unmet | 0.255 met |
+| sacomp | sacomp_current (sacomp_speed.i_ua) | <= 20 | 3.75 to 5.97 | 3.75 met | 5.21 met | 4.24 met | 5.22 met |
+| clkgen | clkgen_current (clkgen.idd_ua) | <= 40 | 58.9 to 76.5 | 59.2 unmet | 61.5 unmet | 58.9 unmet | 75.2 unmet |
+| clkgen | clkgen_p1e_lead (clkgen.t_p1e_lead_ns) | 0.2 to 0.4 | 0.232 to 0.534 (slow_hot) | 0.519 unmet | 0.354 met | 0.534 unmet | 0.232 met |
+| mdac_sw | mdac_sw_decode (metastable.d_sel_delay_ns) | <= 0.3 | 0.13 to 0.29 | 0.29 met | 0.20 met | 0.29 met | 0.13 met |
+| ppfamp | ppfamp_gres_step (ppfamp_gres.step_ratio) | <= 1 | 0.195 to 0.610 | 0.206 met | 0.540 met | 0.537 met | 0.228 met |
+| ppfamp | ppfamp_trim_range (ppfamp_gres.code_cancel) | 1 to 14 | 1 (fast_cold) to 12 (slow_hot) | 11 met | 11 met | 15 unmet | -1 unmet |
+| mdac_caps | caps_ratio_p (caps_ratio.ratio_err_p_pct, %) | <= 0.1 | 0.00034 to 0.00041 | 0.00037 met | 0.00037 met | 0.00041 met | 0.00034 met |
+| mdac_caps | caps_ratio_n (caps_ratio.ratio_err_n_pct, %) | <= 0.1 | 0.0037 to 0.0045 | 0.0041 met | 0.0041 met | 0.0045 met | 0.0037 met |
+
+Beside the rows: the comparators' trip points (sacomp_speed, ladder
+thresholds through the pin impedances, nominal 100 mV) lie at 97.8 to
+106.5 mV at the crossings (97.8 to 105.0 at the five corners); the
+amplifier's output common mode (ppfamp_gres.vocm, code 0) at 0.506 to
+0.662 V, inside 0.45 to 0.75; p2 to selp (metastable.a_sel_delay_ns) 0.12
+to 0.28 ns. clkgen has no passive, so x_ss_cold, x_ss_bcs and x_ff_wcs
+repeat slow_cold, slow_hot and fast_cold to the picosecond.
+
+**Unmet as at the five corners.** bootsw at x_ss_cold (the slow_cold
+mechanism: Ron climbs 16 % from 0.25 to 0.55 V on the main switch's body
+effect before mhelp conducts), sacomp at the two slow-MOS crossings,
+clkgen's current everywhere and its p1e lead at the slow-MOS crossings:
+the budgets that signoff/pending already lists.
+
+**New at the crossings: ppfamp trim range.** x_ff_wcs is over-cancelled at
+every code (g_res -34.7 uS at code 0, -81.3 at code 15) and x_ss_bcs
+under-cancelled at every code (+78.8 at code 0, +12.1 at code 15); the
+five corners cancel at codes 1 to 12. Cause: the five corners always pair
+fast MOS with bcs passives and slow MOS with wcs, and the divider's drift
+follows that pairing. Flipped, two terms part from the MOS (ppfamp_gres
+deck, extracted netlist, ff, -40 C, 1.32 V, the two sheets set apart):
+
+| rsil | rhigh | g_res code 0 | g_res code 15 |
+|---|---|---|---|
+| bcs (6.02) | bcs (1020) | +5.9 uS | -52.1 uS |
+| wcs (7.98) | bcs | -8.7 | -81.3 |
+| bcs | wcs (1700) | -15.4 | -52.1 |
+| wcs | wcs | -34.7 | -81.3 |
+
+- g_div = 2/(2RA + Rmid) of the rsil arms (XRAP, XRAN, XR2) falls 25 %
+  from the bcs to the wcs sheet with nothing in the MOS to follow it:
+  -29 uS at code 15 at ff, -40 C (-23 uS at ss, 85 C), where the trim
+  branches are open and k is a ratio of rsil alone;
+- the rhigh trim units (XRT*) against the rsil middle arm: at code 0 the
+  wcs rhigh sheet (+67 % against +33 % for rsil) shunts Rmid less, so k
+  rises: -21 uS at code 0.
+
+The span at the crossings is about 27 steps of today's unit. No pair of
+lengths closes it with 16 codes under gm/500 (scratch, extracted netlist
+with the lengths changed): unit 26.2 um and middle arm 145 um leave
+x_ff_wcs at -15.2 uS at code 0; unit 20 um closes both ends (codes 0 to
+14) but its step is 1.13 (x_ss_bcs) to 1.35 (x_ff_lowv_hot) times gm/500.
+The smallest mend found is a fifth trim bit: 16 more units of the present
+kind across the middle arm through a switch of 16 one-micron fingers
+(as the other bits are drawn; one 16 um finger made the bit weigh 19
+units at x_ss_cold), the unit at 40 um and the middle arm at 145 um:
+cancellation at codes 3 to 30 of 32 over the nine corners, largest step
+0.81 of gm/500 (fast_hot). That margin is 3 codes at the bottom
+(x_ff_wcs) and 1 at the top (x_ss_bcs) before mismatch. A fifth bit
+changes the cell's ports, the layout, the trim procedure and its tests.
+
+**New at the crossings: bootsw flatness at x_ff_lowv_hot.** Ron falls from
+98.6 ohm at 0.45 V to 87.8 ohm at 0.95 V (12.3 %): mhelp's Vsg is the
+input, whatever the supply, while msw's gate drive is 0.93 vdd, so at
+fast MOS and 1.08 V the PMOS over-compensates the top of the range. Its
+width trades this against the slow-MOS corners (scratch, Ron at eight
+levels, nine corners):
+
+| mhelp | x_ff_lowv_hot | fast_hot | x_ss_bcs | slow_hot | slow_cold | x_ss_cold |
+|---|---|---|---|---|---|---|
+| 6.5 um (drawn) | 12.3 % | 9.4 % | 9.5 % | 8.9 % | 15.9 % | 16.3 % |
+| 6.0 um | 10.4 % | 8.1 % | 9.95 % | 9.2 % | 16.2 % | 16.6 % |
+| 5.5 um | 8.5 % | 6.7 % | 10.4 % | 9.7 % | 16.5 % | 17.1 % |
+
+No width holds x_ff_lowv_hot and x_ss_bcs together, and a wider msw
+(12.5 um) flattens the fast corners (6.5 % at x_ff_lowv_hot) but takes
+slow_cold to 17.6 %: no size change mends it. Over that corner's own
+input range (vcm 0.57 V +-0.2 V) Ron varies 6.0 %; the bench reads the
+whole 0.25 to 0.95 V at every corner, and the budget stands as read.
+
+**Pending rows** (signoff/pending):
+
+```
+crossings:spec:bootsw_flatness  Ron flatness 16.3 % at x_ss_cold and 12.3 % at x_ff_lowv_hot against 10 % (run CROSS1): under-compensated at slow MOS cold as at slow_cold (budget_bootsw_flatness), mhelp over-compensating at 0.95 V at fast MOS, 1.08 V; no width of mhelp holds x_ff_lowv_hot and x_ss_bcs together
+crossings:spec:sacomp_decision  decision at 1 mV overdrive 0.777 ns at x_ss_cold and 0.636 ns at x_ss_bcs against 0.5 ns (run CROSS1), as at slow_cold and slow_hot (budget_sacomp_decision)
+crossings:spec:clkgen_current  clkgen draws 58.9 to 75.2 uA against 40 at the four crossings (run CROSS1), as at the five corners (budget_clkgen)
+crossings:spec:clkgen_p1e_lead  p1e leads p1 by 0.519 ns at x_ss_cold and 0.534 ns at x_ss_bcs against 0.2 to 0.4 (run CROSS1), the same as slow_cold and slow_hot: gates alone, no passive sets it (budget_clkgen)
+crossings:spec:ppfamp_trim_range  the 16 codes do not span the drift with the passives against the MOS: g_res -34.7 uS at code 0 at x_ff_wcs (over-cancelled at every code), +12.1 uS at code 15 at x_ss_bcs (under-cancelled at every code) (run CROSS1); no unit and middle-arm lengths hold both ends under gm/500; a fifth trim bit does (Design review table, crossing corners)
+```
+
+## Drawn core
+
+| block | what | run | result |
+|---|---|---|---|
+| mdac_caps | Cs and Cf of each side from 16 equal cap_cmim units of 6.4 um on a common-centroid grid with a ring of dummies (layout/mdac_caps.tcl; docs/plots/layout_mdac_caps.png) | signoff run signoff/mdac_caps.toml (kind analog: DRC, LVS, extraction, the ratio rows at typ, slow_hot, fast_cold) | @CAPS@ |
+| ppfamp | pair, replicas and loads in two-finger units interdigitated between the halves with end dummies; divider segments and the 15 trim units interleaved between the halves (layout/ppfamp.tcl; docs/plots/layout_ppfamp.png) | signoff run signoff/ppfamp.toml (DRC, LVS, extraction, the row gres_step: largest g_res step over gm/500 on the extracted cell) | @PPF@ |
+| layout fault | one unit of the grid typed Cf where the plan has Cs (tests/faults/mdac_caps_grid_slip.patch) | the [[fault]] of signoff/mdac_caps.toml | @LFAULT@ |
+| circuit fault | the bias diode's width typed 1 um for 4 um (tests/faults/bias_diode_width.patch): the pair mirrors 80 times the bench current | the [[fault]] of signoff/mdac.toml, aimed at the power bench | @CFAULT@ |
+| extracted stage | every locked row on the extracted core | signoff run signoff/mdac.toml: mdac_caps and ppfamp by their [[cell]] layout keys, the other cells as schematics | @STAGE@ |
 
 ## Cell notes
 
@@ -290,3 +460,66 @@ the kit's draws than with as = 0 (Design failures, item 30).
 - **Held stage code.** A NOR set-reset latch per comparator, set by its
   high rail and reset by its low rail, holds while the comparator resets
   (both rails low; both high never occurs), so no enable races the data.
+
+### ppfamp
+
+- **Gain and cancellation.** Per half, g_res = gdsn + gdsp + g_div -
+  gmp*k and A0 = gmn/g_res, with g_div = 2/(2RA + Rmid) the divider's
+  load and k = Rmid/(2RA + Rmid) the share of the output swing at the
+  far tap that drives the opposite load's gate (the partial positive
+  feedback of "Design of a low power pipeline ADC with a partial positive
+  feedback amplifier", chapter 5). The trim sets Rmid; the chosen code is
+  the last whose g_res is still positive at the stage's operating point.
+- **Input pair.** 80/0.4 um in 20 fingers, W/L 200: Vdsat 0.17 V at
+  slow_hot, weak enough inversion that the output can swing +-0.15 V a
+  side before the pair leaves saturation; 20 times the bias diode (4 um),
+  about 0.4 to 0.5 mA a side. L = 0.4 um keeps Cgg small against Cs and Cf
+  (the feedback factor) while gm/gds stays near 20 to 35.
+- **Neutralisation.** Off replicas of 40.4 um in 8 fingers, gate on the
+  opposite input, drain and source on the output: two overlaps cancel the
+  pair's Cgd. Sized on the extracted cell, where Magic's one device a
+  finger changes the fringe term (Design failures, item 8e); bench cgd.
+- **Loads.** 160/0.4 um PMOS in 32 fingers, W/L 400: Vdsat 0.20 V at
+  slow_hot; L = 0.4 um for less gds curvature near triode (compression,
+  Design failures, item 8c).
+- **Divider.** rsil at w = 0.5 um: outer arms RA 679 um (9.5 kohm typ),
+  middle arm 138.7 um (1.93 kohm typ; k = 0.092 at code 15). rsil's
+  +3100 ppm/K and its process spread move g_div as gmp moves, which holds
+  the cancellation point within the range over the five corners (Design
+  failures, item 2); the middle arm centres the range on the extracted
+  core (item 8h).
+- **Trim.** 15 rhigh units of 49.8 um (135 kohm typ) across the middle
+  arm, in binary branches 1, 2, 4, 8, each closed while its bit is 0, so
+  code 0 shunts most and gives the least positive feedback. rhigh for a
+  fifth of rppd's area and stub time constant (item 8b); its step at the
+  chosen code stays under gm/500 at the five corners (bench gres) with
+  the compression counted (item 8c). The switches are transmission gates
+  with widths in the branches' ratio, so their on-resistance is an equal
+  share of each branch.
+- **Compensation.** 8.6 um square cap_cmim across each outer arm keeps the
+  tap's share of the swing flat within 2 % to 2.5 GHz at slow_hot (item 5).
+- **Tap currents.** Each tap has a sink (0.8/2 um, cascoded 1.4/0.5 um on
+  vcnc) that lifts the output common mode by I*RA, and a long PMOS from
+  vdd gated by the ground-referred vcn, whose current grows with vdd and
+  lowers the common mode at 1.32 V (item 6): vcm 0.48 to 0.71 V over the
+  five corners (bench headroom).
+- **Drawn.** Pair, replicas and loads in units of two fingers,
+  interdigitated between the halves with end dummies; divider segments
+  and trim units interleaved between the halves in the order 3 2 3 2 3 3
+  1 0 1 3 3 2 3 2 3 (layout/ppfamp.tcl; docs/plots/layout_ppfamp.png).
+
+### bias
+
+- **Mirror.** The bench's 20 uA flows through XRS and XRO into the diode
+  XMD (4/0.4 um, the pair's length, 1/20 of its width). XRO (0.5 kohm)
+  sets vbn, the top plates' reset level, 10 mV above the diode's gate,
+  which the top plates lose to charge injection at p2's start (Design
+  failures, item 8f). XRF and XRFN filter the gate and vbn.
+- **Cascodes.** Every branch that the bench current feeds is cascoded:
+  the NMOS mirror XMM with XMMC (gate on ibias, drain held at 0.28 to
+  0.35 V), the PMOS mirror XMPD/XMPM/XMPC with cascodes on vpc, so the
+  currents move under 2.6 % over vdd 1.08 to 1.32 V (bench bias_vdd). The
+  pair's diode stays plain (Design failures, item 11b).
+- **vcn and vcnc.** vcn is a diode of the tap sinks' length (XMCN, 1/2 um;
+  the sinks 0.8 times it); vcnc is Vgs + I*R (XMCC with XRCC, 47 kohm),
+  which keeps the sinks' drains 0.24 V and more above ground (item 11c).
