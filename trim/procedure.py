@@ -28,8 +28,9 @@ nearest 2 among the codes below the first invalid one (trim/select.py).
    it is positive (below cancellation it stays positive: the codes below
    take no part unless select.next_codes() asks for them). A code whose
    operating point no attempt finds (near cancellation the DC problem is
-   near-singular) is not shown positive: it is rejected, and counted in
-   small_signal_no_op. A code whose
+   near-singular, and some mismatch samples find none at any code) is not
+   shown positive: it is rejected, and counted in small_signal_no_op; past
+   MAX_NO_OP such codes the trim stops. A code whose
    chord is not settled but whose small-signal gain is positive is
    measured again with LONG_HOLD, and counts as invalid if it still is not
    settled.
@@ -58,6 +59,7 @@ LONG_HOLD = 40e-9        # retry for codes whose chord has not settled
 SETTLED = 0.1            # top plates move less than this share of d(vx) (2 ns)
 WINDOW = (-1, 1)         # codes c-1 .. c+1 around the estimate c
 MAX_ROUNDS = 4           # transients a trim, retries included
+MAX_NO_OP = 1           # codes rejected for want of a small-signal operating point
 KICK_AT = 10e-9          # latch run: kick this long after the normal end of p2
 KICK_HOLD = 30e-9        # and hold this long in all
 LATCH_V = 5e-3           # residue back within 5 mV of its pre-kick value
@@ -178,13 +180,17 @@ class Trim:
     def _small_signal(self, r):
         """a0_ss of one code. Where no attempt finds the code's operating
         point, its small-signal gain is not shown positive, so the code is
-        rejected (a0_ss nan) and the search goes on below it."""
+        rejected (a0_ss nan) and the search goes on below it; past
+        MAX_NO_OP such codes the trim stops."""
         self.ss_runs += 1
         try:
             r.a0_ss, fp = smallsig.small_signal(r.code, r.levels, VIN_A, self.folder)
         except smallsig.OperatingPointError as e:
             self.ss_no_op += 1
             self._same_sample(e.fp, f"small signal of code {r.code}")
+            if self.ss_no_op > MAX_NO_OP:
+                raise TrimError(f"no small-signal operating point at {self.ss_no_op} "
+                                f"codes, the last code {r.code} ({e})")
             r.a0_ss = math.nan
             self.log(f"# code {r.code:2d}: no small-signal operating point, "
                      f"rejected ({e})")

@@ -159,16 +159,17 @@ optran 1 1 1 1p 1p 0
 """
 
 
-# operating-point attempts, in order: without nodesets (converged in 5 s
-# where the nodesets made gmin and source stepping fail: slow_cold, code 8,
-# no load), then with them (converged directly where the first failed:
-# typ, code 7). The transient operating point that ngspice tries last
-# is cut to 1 ps: wherever it finished (6 decks of 8 mismatch samples at
-# slow_cold) it had reached another point (outputs 0.21 to 1.08 V of
-# common mode, or a residue of 0.1 to 0.66 V), after minutes. Holding the outputs
-# at the transient's levels as a third attempt did not converge either (a
-# mismatch sample at slow_cold, code 6). (nodeset, folder suffix)
-ATTEMPTS = ((False, ""), (True, "_nodeset"))
+# one operating-point attempt: the nodesets of an earlier second attempt
+# were never needed at the five corners once the servo was centred and
+# rescued no code in 14 mismatch samples at slow_cold, and a failed
+# attempt costs about 4 minutes of gmin and source stepping. The
+# transient operating point that ngspice tries last is cut to 1 ps:
+# wherever it finished (6 decks of 8 mismatch samples at slow_cold) it had
+# reached another point (outputs 0.21 to 1.08 V of common mode, or a
+# residue of 0.1 to 0.66 V), after minutes. Holding the outputs at the
+# transient's levels did not converge either (a mismatch sample at
+# slow_cold, code 6). (nodeset, folder suffix)
+ATTEMPTS = ((False, ""),)
 # one analysis a deck: a second operating point in the same run (before an
 # ac) starts from the first one's end state, and at fast_cold, code 2, its
 # gmin and source stepping failed and the transient operating point ran

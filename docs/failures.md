@@ -437,7 +437,13 @@ CORNER`.
     attempt (3 codes in 8 samples): such a code's small-signal gain is not
     shown positive, so it is rejected and the search goes on below it
     (small_signal_no_op counts them); the transient operating point, which
-    only ever reached other points, is cut short.
+    only ever reached other points, is cut short. Not fixed: in the next
+    sign-off run 10 of the first 14 samples met codes without an operating
+    point, one sample at three codes in a row (7, 6, 5, down to a chord of
+    1562), so the failure is not the near-singular point at cancellation;
+    each failed attempt took about 4 minutes. One attempt a code now, and
+    a trim stops at its second such code; the samples that stop leave the
+    mismatch row unjudged (pending, mdac:spec:gain_mismatch).
 
 ## Drawn core (layout)
 
