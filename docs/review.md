@@ -12,13 +12,15 @@ signoff/mdac.toml BENCH --samples 0`). Every figure below is on the
 extracted core (mdac_caps and ppfamp from their layouts, the other cells as
 schematics) unless it says otherwise, and names its run (README, Results):
 
-- CI3: `bash .ci/run` on a clean clone of commit 97748ce with an empty
+- CI5: `bash .ci/run` on a clean clone of commit 42e95ff with an empty
   HOME (signoff run of every configuration: crossings, mdac, mdac_caps,
   ppfamp);
-- REVIEW2: `make review` on the cells of the same commit (the benches that
-  no row uses, at the five corners);
+- REVIEW2: `make review` on the cells and benches of commit 97748ce (the
+  benches that no row uses, at the five corners); the commits up to
+  42e95ff changed only the trim's small-signal decks and the documents;
 - TRIM5: `signoff sim signoff/mdac.toml trim --samples 0` at the five
-  corners on the cells of the same commit;
+  corners on the cells and trim of commit 97748ce (its chosen codes,
+  gains and a0 are those of CI5's nominal trims);
 - CROSS1: `signoff run signoff/crossings.toml` on the cells of commit
   b1d93d0 (the same amplifier and layout).
 
@@ -52,7 +54,7 @@ schematics) unless it says otherwise, and names its run (README, Results):
 | 1.0 | trim validity: the small-signal open-loop gain at the operating point | trim: a0_ss per measured code (trim_table.csv), a0 the smaller of chord and small signal | built: the small-signal deck holds the transient's levels and servoes the residue (trim/smallsig.py); chord and small-signal a0 at the chosen code: typ 967 / 4287, slow_hot 587 / 1478, slow_cold 1269 / 4216, fast_cold 1107 / 4242, fast_hot 633 / 1207 (TRIM5). The window tests in tests/cases/ put the first invalid code in each position |
 | 1.1 | cascoded bias mirror | bias_vdd: each output current at vdd 1.08, 1.2, 1.32 V, the plain diode beside it | the cascoded branches move 0.68 / 1.36 / 0.74 / 2.51 % (NMOS mirror, tap sink, vcn, vcnc) over vdd at slow_cold and 0.58 / 1.06 / 0.61 / 1.69 % at fast_hot, against 15.0 / 17.6 / 16.2 / 16.6 % and 11.2 / 12.4 / 12.0 / 13.0 % in the plain block (REVIEW2). The pair's diode stays plain: at slow_cold and 1.08 V a cascode holding its drain at the amplifier's level needs its gate at 0.95 V, 129 mV below vdd (Design failures, item 11b) |
 | 1.2 | junction areas from the finger geometry | every MOS of the cells | built: ad, as, pd, ps by the kit's own formulas (cell notes, junction areas); the drawn cells take theirs from the extraction |
-| 1.3 | estimated wire loads | cells/mdac_stage.spice and the cells | built: a capacitance with its basis on every net between blocks; the drawn core drops its own (its extraction carries 703 fF of wiring in ppfamp, ppfamp.wiring_fF in CI3's ppfamp sign-off) |
+| 1.3 | estimated wire loads | cells/mdac_stage.spice and the cells | built: a capacitance with its basis on every net between blocks; the drawn core drops its own (its extraction carries 703 fF of wiring in ppfamp, ppfamp.wiring_fF in CI5's ppfamp sign-off) |
 | 1.4 | bench sources with their impedances | every bench of the stage | built: input 25 ohm a side, references 10 ohm a side with 20 pF, clock 50 ohm with 50 ps edges (trim/bench.py, power, offset, metastable and the rest) |
 | 1.5 | trim units as separate instances | ppfamp | built: 15 rhigh units, one instance each, drawn interleaved between the halves |
 | 1.6 | F7 and F9 | metastable; trim compression_pct | F7 met, F9 not met (table above) |
@@ -64,7 +66,7 @@ schematics) unless it says otherwise, and names its run (README, Results):
 |---|---|---|---|
 | R1 | the chosen code can be over-cancelled at its own operating point | trim: signed small-signal a0 per code; dc_gain from the smaller | fixed (item 1.0): every chosen code has both a0 positive, and the rejected code above it a negative small signal (typ 8: -2879, slow_hot 13: -7357, slow_cold 6 and 7: negative, fast_cold 3: -4398, fast_hot 8: -8138; TRIM5) |
 | R2 | the model's gain formula misses a term at the fast corners | model.gain_err_pct with each term of G | not built: the model is not built yet (pending, mdac:spec:model_gain) |
-| R3 | the mismatch fingerprint probes a device in a drawn cell | the extracted runs themselves | fixed: the fingerprint is the bias diode's delvto (bias stays schematic), the headroom probes find devices by their terminals on labelled nets; every trim and job run of CI3 ran on the extracted core |
+| R3 | the mismatch fingerprint probes a device in a drawn cell | the extracted runs themselves | fixed: the fingerprint is the bias diode's delvto (bias stays schematic), the headroom probes find devices by their terminals on labelled nets; every trim and job run of CI5 ran on the extracted core |
 | R4 | the stage-code register has no reset | Icarus reset test | not built: the logic is not built yet (pending, mdac_ctrl) |
 | R5 | CI does not fit 30 minutes | bench times; the whole CI | one transient a trim (all codes, the trim sources stepped during p1, one warm-up), an estimate from the amplifier alone and a window of three codes, no latch run or loop gain in mismatch samples; @R5@ |
 
