@@ -63,105 +63,95 @@ tables) and `make plots` (docs/plots).
 
 ## Results
 
-All figures are on the schematics (no layout is drawn yet).
+Every figure below is on the extracted core (mdac_caps and ppfamp from
+their layouts, the other cells as schematics) unless it says otherwise.
 
-**Runs.** *CI2*: `bash .ci/run` on a clean clone of commit 272973e with an
-empty HOME, 2026-12-22; it ran `make test` (47 passed) and `signoff run
-signoff/mdac.toml` (64.5 minutes on 8 cores, spec check 3870 s), which
-ended SIGNOFF OPEN: everything that failed is on the pending list (the
-model, logic and flow rows, not built yet). *REVIEW1*: `signoff sim
-signoff/mdac.toml BENCH --samples 0` for each bench of `make review`, on
-the cells and benches of the same commit: the benches that no row uses
-(signoff run leaves them out) and the nominal runs of power and offset.
+**Runs.** *CI4*: `bash .ci/run` on a clean clone of commit 60658fe with an
+empty HOME, 2026-12-23: `make test` (69 passed), `make layout`, the
+sign-off of crossings (SIGNOFF OPEN, 119 s of spec), then the sign-off of
+signoff/mdac.toml, stopped 29 minutes after the start, once its five nominal trims
+and five job benches had finished, because its mismatch trims ran long
+(Design failures, item 30g); the figures below are from those nominal
+runs, which the later commits (the mismatch trims' handling of a missing
+operating point, the pending list) do not touch. *CI6*: `bash .ci/run` on
+a clean clone of commit 68152ae, started at 13:28 and still running when
+this was written: its verdict is not recorded here. *DRAWN1*: `signoff
+run` of signoff/mdac_caps.toml and signoff/ppfamp.toml on commit 68152ae
+(both SIGNOFF PASS). *REVIEW2*: `make review` (`signoff sim
+signoff/mdac.toml BENCH --samples 0` for each bench that no row uses, at
+the five corners) on commit 97748ce, the same circuits and layout.
+*TRIM5*: `signoff sim signoff/mdac.toml trim --samples 0` at the five
+corners on commit 97748ce. *CROSS1*: `signoff run signoff/crossings.toml`
+on commit b1d93d0 (the same amplifier and layout), with the blocks'
+five-corner references (Design review table, crossing corners).
 
-The first table is signoff's judgement of the specification's rows in CI2
-(spec/values.csv: each row's value where it was measured; comp_offset
-gives both three-sigma ends of 40 samples). The second gives each bench's
-figures per corner: job, trim, power and offset at typ from CI2, the rest
-from REVIEW1. "not run": the specification names typ for the supply
-current, so power runs at typ only. Both tables were written by
-docs/results_table.py (`make results`) from those run folders.
+**The specification's rows** (worst corner; the limits are the locked
+file's):
 
-| row | limit | value | unit | where |
-|---|---|---|---|---|
-| job | <= 1.0 | 0.3327 | LSB | typ |
-| job | <= 1.0 | 0.4435 | LSB | slow_hot |
-| job | <= 1.0 | 0.2761 | LSB | slow_cold |
-| job | <= 1.0 | 0.2084 | LSB | fast_cold |
-| job | <= 1.0 | 0.3822 | LSB | fast_hot |
-| gain | >= 1.984 and <= 2.016 | 1.994581 |  | typ |
-| gain | >= 1.984 and <= 2.016 | 1.994871 |  | slow_hot |
-| gain | >= 1.984 and <= 2.016 | 1.996529 |  | slow_cold |
-| gain | >= 1.984 and <= 2.016 | 1.996728 |  | fast_cold |
-| gain | >= 1.984 and <= 2.016 | 1.991977 |  | fast_hot |
-| gain_mismatch | >= 0.975 | 1.0 |  | slow_cold, mean of 40 samples |
-| dc_gain | >= 501.2 | 978.04 | V/V | typ |
-| dc_gain | >= 501.2 | 963.0 | V/V | slow_hot |
-| dc_gain | >= 501.2 | 1230.55 | V/V | slow_cold |
-| dc_gain | >= 501.2 | 3469.83 | V/V | fast_cold |
-| dc_gain | >= 501.2 | 735.06 | V/V | fast_hot |
-| phase_margin | >= 60 | 93.76 | deg | typ |
-| phase_margin | >= 60 | 96.06 | deg | slow_hot |
-| phase_margin | >= 60 | 100.54 | deg | slow_cold |
-| phase_margin | >= 60 | 93.05 | deg | fast_cold |
-| phase_margin | >= 60 | 92.21 | deg | fast_hot |
-| no_latch | <= 0 | 0.0 |  | typ |
-| no_latch | <= 0 | 0.0 |  | slow_hot |
-| no_latch | <= 0 | 0.0 |  | slow_cold |
-| no_latch | <= 0 | 0.0 |  | fast_cold |
-| no_latch | <= 0 | 0.0 |  | fast_hot |
-| settling | <= 8.0 | 6.088 | ns | slow_hot |
-| settling_stretch | <= 6.5 | 6.088 | ns | slow_hot |
-| supply_current | <= 1.2 | 0.867642 | mA | typ |
-| comp_offset | <= 100 | -28.32510617790924 | mV | typ, 3sigma of 40 samples |
-| comp_offset | <= 100 | 26.35010617790924 | mV | typ, 3sigma of 40 samples |
+| row | limit | value | where | run | status |
+|---|---|---|---|---|---|
+| job | <= 1.0 LSB | 0.6439 | slow_hot | CI4 | met |
+| job_typ | <= 1.0 LSB | 0.3363 | typ | CI4 | met |
+| gain | 1.984 to 2.016 | 1.984792 | slow_hot (1.9848 to 1.9932) | CI4, TRIM5 | met |
+| gain_mismatch | >= 0.975 | not judged | slow_cold, 40 samples | CI4 | pending: trims stop without a small-signal operating point |
+| dc_gain | >= 501.2 V/V | 586.67 | slow_hot | CI4, TRIM5 | met |
+| phase_margin | >= 60 deg | 94.75 | fast_hot | CI4, TRIM5 | met |
+| no_latch | <= 0 | 0 | all | CI4, TRIM5 | met |
+| settling | <= 8.0 ns | 8.111 | slow_hot | CI4 | not met: pending |
+| settling_stretch | <= 6.5 ns | 8.111 | slow_hot | CI4 | not met (stretch) |
+| supply_current | <= 1.2 mA | 1.10631 | typ | REVIEW2 (power) | met |
+| comp_offset | <= 100 mV | not read | typ, 40 samples | none | CI4 stopped before it; -28.3 / +26.4 mV in CI2 (the same comparators and ladder, before the benches got their source impedances) |
+| sndr, model_gain, logic, flow | | not built | | | pending |
+
+**Per corner** (job and trim from CI4, power from REVIEW2's power run,
+the rest from REVIEW2; written by docs/results_table.py):
 
 | figure | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| job: reconstruction error (LSB of 8 bits) | 0.3327 | 0.4435 | 0.2761 | 0.2084 | 0.3822 |
-| job: settling of the +-0.4 V steps (ns) | 5.328 | 6.088 | 5.232 | 4.864 | 5.845 |
-| job: trim code chosen | 7 | 11 | 7 | 6 | 8 |
-| trim: code chosen | 7 | 11 | 7 | 6 | 8 |
-| trim: interstage gain at the code | 1.994581 | 1.994871 | 1.996529 | 1.996728 | 1.991977 |
-| trim: gain at code 8 (reset value) | 1.999656 | 1.976894 | 2.000546 | 2.004594 | 1.991977 |
-| trim: open-loop gain a0 (signed chord) | 978.04 | 963.00 | 1230.55 | 3469.83 | 735.06 |
-| trim: phase margin (deg) | 93.76 | 96.06 | 100.54 | 93.05 | 92.21 |
-| trim: loop unity-gain frequency (MHz) | 209.6 | 178.7 | 252.4 | 248.6 | 184.4 |
+| job: reconstruction error (LSB of 8 bits) | 0.3363 | 0.6439 | 0.3766 | 0.2478 | 0.4676 |
+| job: settling of the +-0.4 V steps (ns) | 6.884 | 8.111 | 6.433 | 5.343 | 7.084 |
+| job: trim code chosen | 7 | 12 | 5 | 2 | 7 |
+| trim: code chosen | 7 | 12 | 5 | 2 | 7 |
+| trim: interstage gain at the code | 1.992201 | 1.984792 | 1.993180 | 1.993014 | 1.988114 |
+| trim: gain at code 8 (reset value) | 1.995609 | 1.963181 | 1.998397 | 2.013667 | 1.993717 |
+| trim: open-loop gain a0 (the smaller of the two below) | 966.64 | 586.67 | 1268.65 | 1106.87 | 632.87 |
+| trim: a0, signed chord over 0 to 0.3 V of residue | 966.64 | 586.67 | 1268.65 | 1106.87 | 632.87 |
+| trim: a0, signed small signal at the operating point | 4286.94 | 1477.93 | 4216.53 | 4241.51 | 1206.91 |
+| trim: gain from the small-signal loop gain | 1.998412 | 1.994842 | 1.998359 | 1.998823 | 1.994073 |
+| trim: compression, 1 - gain/gain_ss (%) | 0.3108 | 0.5038 | 0.2591 | 0.2906 | 0.2989 |
+| trim: phase margin (deg) | 95.11 | 95.23 | 97.09 | 95.27 | 94.75 |
+| trim: loop unity-gain frequency (MHz) | 205.6 | 180.1 | 247.9 | 240.3 | 179.3 |
 | trim: latched after the kick (1 = yes) | 0 | 0 | 0 | 0 | 0 |
-| trim: codes stepped | 9 | 13 | 9 | 8 | 10 |
-| power: VDD current (mA) | 0.867642 | not run | not run | not run | not run |
-| offset: comparator offset, nominal (mV) | -0.75 | -0.25 | -0.75 | -1.25 | -0.75 |
-| noise: input-referred, .noise estimate (uV rms) | 164.591 | 184.986 | 139.176 | 144.647 | 196.377 |
-| gres: last code with g_res > 0 | 6 | 10 | 6 | 3 | 7 |
-| gres: largest g_res step (uS) | 4.519 | 4.705 | 3.200 | 4.210 | 6.605 |
-| gres: gm/500 (uS) | 7.707 | 6.391 | 8.712 | 9.492 | 6.879 |
-| cgd: (Cgd - Cn)/Cf (%) | -0.016045 | 0.0149194 | -0.00534919 | -0.0282644 | -0.0176323 |
-| headroom: output common mode (V) | 0.6215 | 0.5504 | 0.4954 | 0.6844 | 0.7317 |
-| headroom: NMOS margin at +-0.3 V a side (mV) | 139.0 | 39.9 | 42.0 | 231.0 | 222.2 |
-| headroom: PMOS margin at +-0.3 V a side (mV) | 65.6 | -4.3 | 100.7 | 77.6 | -16.2 |
-| sacomp_speed: decision at 1 mV (ns) | 0.38676 | 0.63652 | 0.78535 | 0.2562 | 0.2793 |
-| bootsw: largest on-resistance (ohm) | 82.4957 | 120.026 | 114.684 | 63.6566 | 75.3285 |
-| bootsw: on-resistance flatness (%) | 7.19891 | 8.89856 | 15.8962 | 6.38165 | 9.40438 |
-| clkgen: supply current (uA) | 66.0899 | 58.3369 | 58.5495 | 74.4945 | 75.8542 |
+| trim: codes measured | 3 | 3 | 3 | 3 | 3 |
+| trim: transients | 1 | 1 | 1 | 1 | 1 |
+| power: VDD current (mA) | 1.10631 | not run | not run | not run | not run |
+| offset: comparator offset, nominal (mV) | 0.75 | 0.75 | 0.75 | 0.75 | 0.25 |
+| noise: input-referred, .noise estimate (uV rms) | 145.59 | 157.12 | 120.76 | 135.665 | 182.297 |
+| gres: last code with g_res > 0 | 7 | 12 | 5 | 1 | 7 |
+| gres: largest g_res step (uS) | 4.529 | 4.470 | 2.544 | 4.293 | 6.764 |
+| gres: gm/500 (uS) | 11.976 | 9.829 | 13.083 | 15.037 | 11.069 |
+| cgd: (Cgd - Cn)/Cf (%) | -0.00397784 | 0.0416175 | 0.00223038 | -0.0288847 | -0.000315517 |
+| headroom: output common mode (V) | 0.5992 | 0.5185 | 0.4829 | 0.6830 | 0.7104 |
+| headroom: NMOS margin at +-0.3 V a side (mV) | 69.8 | 42.7 | 57.2 | 80.9 | 57.9 |
+| headroom: PMOS margin at +-0.3 V a side (mV) | 98.6 | 39.2 | 125.0 | 26.0 | -73.4 |
+| sacomp_speed: decision at 1 mV (ns) | 0.38692 | 0.6358 | 0.78043 | 0.25506 | 0.28049 |
+| bootsw: largest on-resistance (ohm) | 82.495 | 120.028 | 114.749 | 63.6542 | 75.3262 |
+| bootsw: on-resistance flatness (%) | 7.18347 | 8.88218 | 15.9373 | 6.40545 | 9.42672 |
+| clkgen: supply current (uA) | 66.7526 | 58.9317 | 59.1545 | 75.2167 | 76.4606 |
 
-**Headroom at slow_cold** (bench headroom in REVIEW1; outputs at +-0.3 V a
-side, margin = Vds - Vdsat of the worst device of each stack; the
-architecture's budget is 0.1 V): NMOS stack (input pair XM1/XM2, tap
-sinks XTA/XTB) 42.0 mV, not met; PMOS stack (loads XMP1/XMP2, tap sources
-XUA/XUB) 100.7 mV, met; output common mode 0.495 V (inside 0.45 to
-0.75 V). Open as budget_headroom in signoff/pending.
+**Drawn cells** (DRAWN1): mdac_caps 3008.7 um2, DRC clean, LVS matched,
+Cs/Cf ratio error 0.00041 % (p) and 0.0045 % (n) against 0.1 %, the
+layout fault caught by LVS; ppfamp 11397 um2, DRC clean, LVS matched,
+703 fF of extracted wiring, largest g_res step 0.455 of gm/500.
 
-**Plots** (docs/plots, drawn by make_plots.py from CI2 and REVIEW1):
-gres.png (g_res per trim code at the five corners), trim_typ.png (gain and
-signed a0 per stepped code at typ: code 8 is over-cancelled and rejected),
-settle.png (the +-0.4 V steps at slow_hot against their long-hold values).
+**Plots** (docs/plots): gres.png (g_res per trim code at the five corners,
+REVIEW2), trim_typ.png (gain, chord and small-signal a0 per measured code
+at typ, CI4), settle.png (the +-0.4 V steps at slow_hot against their
+long-hold values, CI4), layout_mdac_caps.png and layout_ppfamp.png (the
+drawn cells, layout_png.py from `make layout`).
 
-**Bench times** (review F8; from the file times of CI2, each ngspice run on
-one core with eight running at once): one trim code, a transient of the
-two-stage netlist of 101 ns, 32 to 50 s; a trim bench 7.5 to 10.8 minutes
-a corner (8 to 13 codes); the job bench's transient (24 conversions, 561
-ns) 269 to 294 s, the whole job bench with its own trim 12 to 14 minutes.
-The 40 mismatch trims at slow_cold take most of CI's 64.5 minutes.
+**Bench times** (review F8 and R5; from the file times of CI4 on 8 cores,
+each ngspice run on one core): a nominal trim (one transient of three codes, two or three small-signal runs, the latch run and the loop gain) 3.9 to 4.7 minutes a corner; a mismatch sample's trim (no latch run or loop gain) 0.1 to 18.7 minutes, median 9.5, the long ones those whose small-signal operating point fails (about 4 minutes an attempt); the job bench (its own trim, then 24 conversions) 8.4 to 9.2 minutes a corner; the crossings configuration 119 s of spec on 8 cores (CROSS1: 449 s on 2). The whole .ci/run is not yet timed on this design: CI4 was stopped 29 minutes after its start with most of its 40 mismatch trims unfinished, so it exceeds the 30 minutes aimed at (pending, ci_time).
 
 ## Files
 

@@ -12,15 +12,22 @@ signoff/mdac.toml BENCH --samples 0`). Every figure below is on the
 extracted core (mdac_caps and ppfamp from their layouts, the other cells as
 schematics) unless it says otherwise, and names its run (README, Results):
 
-- CI5: `bash .ci/run` on a clean clone of commit 42e95ff with an empty
-  HOME (signoff run of every configuration: crossings, mdac, mdac_caps,
-  ppfamp);
+- CI4: `bash .ci/run` on a clean clone of commit 60658fe with an empty
+  HOME, stopped 29 minutes after its start once the crossings sign-off,
+  the five nominal trims and the five job benches had finished (its
+  mismatch trims ran long: Design failures, item 30g); the later commits
+  do not touch those nominal runs;
+- CI6: `bash .ci/run` on a clean clone of commit 68152ae, not finished
+  when this was written;
+- DRAWN1: `signoff run` of signoff/mdac_caps.toml and signoff/ppfamp.toml
+  on commit 68152ae;
 - REVIEW2: `make review` on the cells and benches of commit 97748ce (the
   benches that no row uses, at the five corners); the commits up to
-  42e95ff changed only the trim's small-signal decks and the documents;
+  68152ae changed only the trim's small-signal decks, the pending list and
+  the documents;
 - TRIM5: `signoff sim signoff/mdac.toml trim --samples 0` at the five
   corners on the cells and trim of commit 97748ce (its chosen codes,
-  gains and a0 are those of CI5's nominal trims);
+  gains and a0 are those of CI4's nominal trims);
 - CROSS1: `signoff run signoff/crossings.toml` on the cells of commit
   b1d93d0 (the same amplifier and layout).
 
@@ -30,12 +37,12 @@ schematics) unless it says otherwise, and names its run (README, Results):
 |---|---|---|---|
 | F1 | input gate-drain capacitance acts as feedback capacitance | cgd: Cgd - Cn as a share of Cf, per corner | met: -0.029 % (fast_cold) to +0.042 % (slow_hot) against 0.1 % (REVIEW2). The pair is not cascoded (no headroom at 1.08 V); neutralising replicas of 40.4 um, sized on the extracted cell (Design failures, items 1, 7 and 8e) |
 | F2 | trim range against the drift of the cancellation | gres: g_res at each of the 16 codes; trim: chosen code | met at the five corners: last code with g_res > 0 (amplifier alone) typ 7, slow_hot 12, slow_cold 5, fast_cold 1, fast_hot 7; largest step against gm/500: typ 4.53/11.98, slow_hot 4.47/9.83, slow_cold 2.54/13.08, fast_cold 4.29/15.04, fast_hot 6.76/11.07 uS (REVIEW2). The trim chose typ 7, slow_hot 12, slow_cold 5, fast_cold 2, fast_hot 7 (TRIM5): 2 or more codes from either end. Not met at two crossing corners (below; Design failures, item 8i) |
-| F3 | divider pole leaves a slow tail | job: t_settle_ns at slow_hot | @F3@ |
+| F3 | divider pole leaves a slow tail | job: t_settle_ns at slow_hot | not met on the extracted core: 8.111 ns at slow_hot (code 12) against 8.0; typ 6.884, slow_cold 6.433, fast_cold 5.343, fast_hot 7.084 ns (CI4, job). The divider is compensated (Design failures, item 5) and the trim branches are rhigh (item 8b); the extraction's output capacitance slowed the loop (item 8g). Pending (mdac:spec:settling) with its three attempts |
 | F4 | headroom and common mode at slow_cold | headroom: margins at +-0.3 V a side, vcm | output common mode typ 0.599, slow_hot 0.519, slow_cold 0.483, fast_cold 0.683, fast_hot 0.710 V: inside 0.45 to 0.75. NMOS margin at slow_cold 57.2 mV against 0.1 V: not met at +-0.3 V a side (pending, budget_headroom); PMOS 125.0 mV there, 26.0 at fast_cold and -73.4 mV at fast_hot, where vcm is highest (REVIEW2). The probes find the amplifier's devices by their terminals on labelled nets (review R3) |
-| F5 | power bench counted the load stage | power: the load on its own supply | @F5@ |
+| F5 | power bench counted the load stage | power: the load on its own supply | met: 1.106 mA at typ (REVIEW2, power) against 1.2, the load stage on its own supply; the bias diode at 4 um (mirror ratio 20) for the settling took it from 0.847 mA |
 | F6 | open-loop gain at a wrong operating point | trim: a0, the smaller of the signed chord and the signed small signal at the operating point | a0 at the chosen code: typ 967, slow_hot 587, slow_cold 1269, fast_cold 1107, fast_hot 633 (TRIM5; all >= 501.2, the chord the smaller everywhere). The model part (model.gain_err_pct) waits for the model: pending |
 | F7 | stale or late decision connects the wrong reference | metastable: a comparator left undecided through p2, then a late decision | met at the five corners (REVIEW2): with one or both comparators undecided through p2 every select line stays below 2.2 mV, the references deliver at most 0.03 fC and the Cs bottom plates move at most 0.10 mV; a decision in the middle of p2 raises sel0 0.13 to 0.29 ns later, with selp and selm below 2.2 mV |
-| F8 | CI time | the whole .ci/run and each bench | @F8@ |
+| F8 | CI time | the whole .ci/run and each bench | not met: the whole .ci/run is over the 30 minutes aimed at and not yet timed to its end; a nominal trim 3.9 to 4.7 minutes a corner, a job bench 8.4 to 9.2, a mismatch sample's trim median 9.5 (0.1 to 18.7) minutes, most of it failed small-signal operating points (README, bench times; pending, ci_time) |
 | F9 | gain compression | trim: gain at the chosen code against gain_ss = 2/(1 + 1/T), T the small-signal loop gain at 10 kHz | compression 0.31 (typ), 0.50 (slow_hot), 0.26 (slow_cold), 0.29 (fast_cold), 0.30 % (fast_hot) against 0.15 % (TRIM5): not met, pending (review_f9_compression); its cause is gds near the triode edge of loads and pair at +-0.15 V a side (Design failures, item 8c). Gain at the middle code: typ 1.9956, slow_hot 1.9632, slow_cold 1.9984, fast_cold 2.0137, fast_hot 1.9937 |
 
 ## Cases of the second reading
@@ -54,7 +61,7 @@ schematics) unless it says otherwise, and names its run (README, Results):
 | 1.0 | trim validity: the small-signal open-loop gain at the operating point | trim: a0_ss per measured code (trim_table.csv), a0 the smaller of chord and small signal | built: the small-signal deck holds the transient's levels and servoes the residue (trim/smallsig.py); chord and small-signal a0 at the chosen code: typ 967 / 4287, slow_hot 587 / 1478, slow_cold 1269 / 4216, fast_cold 1107 / 4242, fast_hot 633 / 1207 (TRIM5). The window tests in tests/cases/ put the first invalid code in each position |
 | 1.1 | cascoded bias mirror | bias_vdd: each output current at vdd 1.08, 1.2, 1.32 V, the plain diode beside it | the cascoded branches move 0.68 / 1.36 / 0.74 / 2.51 % (NMOS mirror, tap sink, vcn, vcnc) over vdd at slow_cold and 0.58 / 1.06 / 0.61 / 1.69 % at fast_hot, against 15.0 / 17.6 / 16.2 / 16.6 % and 11.2 / 12.4 / 12.0 / 13.0 % in the plain block (REVIEW2). The pair's diode stays plain: at slow_cold and 1.08 V a cascode holding its drain at the amplifier's level needs its gate at 0.95 V, 129 mV below vdd (Design failures, item 11b) |
 | 1.2 | junction areas from the finger geometry | every MOS of the cells | built: ad, as, pd, ps by the kit's own formulas (cell notes, junction areas); the drawn cells take theirs from the extraction |
-| 1.3 | estimated wire loads | cells/mdac_stage.spice and the cells | built: a capacitance with its basis on every net between blocks; the drawn core drops its own (its extraction carries 703 fF of wiring in ppfamp, ppfamp.wiring_fF in CI5's ppfamp sign-off) |
+| 1.3 | estimated wire loads | cells/mdac_stage.spice and the cells | built: a capacitance with its basis on every net between blocks; the drawn core drops its own (its extraction carries 703 fF of wiring in ppfamp, ppfamp.wiring_fF in DRAWN1's ppfamp sign-off) |
 | 1.4 | bench sources with their impedances | every bench of the stage | built: input 25 ohm a side, references 10 ohm a side with 20 pF, clock 50 ohm with 50 ps edges (trim/bench.py, power, offset, metastable and the rest) |
 | 1.5 | trim units as separate instances | ppfamp | built: 15 rhigh units, one instance each, drawn interleaved between the halves |
 | 1.6 | F7 and F9 | metastable; trim compression_pct | F7 met, F9 not met (table above) |
@@ -66,9 +73,9 @@ schematics) unless it says otherwise, and names its run (README, Results):
 |---|---|---|---|
 | R1 | the chosen code can be over-cancelled at its own operating point | trim: signed small-signal a0 per code; dc_gain from the smaller | fixed (item 1.0): every chosen code has both a0 positive, and the rejected code above it a negative small signal (typ 8: -2879, slow_hot 13: -7357, slow_cold 6 and 7: negative, fast_cold 3: -4398, fast_hot 8: -8138; TRIM5) |
 | R2 | the model's gain formula misses a term at the fast corners | model.gain_err_pct with each term of G | not built: the model is not built yet (pending, mdac:spec:model_gain) |
-| R3 | the mismatch fingerprint probes a device in a drawn cell | the extracted runs themselves | fixed: the fingerprint is the bias diode's delvto (bias stays schematic), the headroom probes find devices by their terminals on labelled nets; every trim and job run of CI5 ran on the extracted core |
+| R3 | the mismatch fingerprint probes a device in a drawn cell | the extracted runs themselves | fixed: the fingerprint is the bias diode's delvto (bias stays schematic), the headroom probes find devices by their terminals on labelled nets; every trim and job run of CI4 ran on the extracted core |
 | R4 | the stage-code register has no reset | Icarus reset test | not built: the logic is not built yet (pending, mdac_ctrl) |
-| R5 | CI does not fit 30 minutes | bench times; the whole CI | one transient a trim (all codes, the trim sources stepped during p1, one warm-up), an estimate from the amplifier alone and a window of three codes, no latch run or loop gain in mismatch samples; @R5@ |
+| R5 | CI does not fit 30 minutes | bench times; the whole CI | one transient a trim (all codes, the trim sources stepped during p1, one warm-up), an estimate from the amplifier alone and a window of three codes, no latch run or loop gain in mismatch samples; a nominal trim 3.9 to 4.7 minutes (was 7.5 to 10.8); the mismatch samples now cost more than the transients (failed operating points, about 4 minutes an attempt): CI over 30 minutes, pending (ci_time) |
 
 ## Crossing corners
 
@@ -202,11 +209,11 @@ crossings:spec:ppfamp_trim_range  the 16 codes do not span the drift with the pa
 
 | block | what | run | result |
 |---|---|---|---|
-| mdac_caps | Cs and Cf of each side from 16 equal cap_cmim units of 6.4 um on a common-centroid grid with a ring of dummies (layout/mdac_caps.tcl; docs/plots/layout_mdac_caps.png) | signoff run signoff/mdac_caps.toml (kind analog: DRC, LVS, extraction, the ratio rows at typ, slow_hot, fast_cold) | @CAPS@ |
-| ppfamp | pair, replicas and loads in two-finger units interdigitated between the halves with end dummies; divider segments and the 15 trim units interleaved between the halves (layout/ppfamp.tcl; docs/plots/layout_ppfamp.png) | signoff run signoff/ppfamp.toml (DRC, LVS, extraction, the row gres_step: largest g_res step over gm/500 on the extracted cell) | @PPF@ |
-| layout fault | one unit of the grid typed Cf where the plan has Cs (tests/faults/mdac_caps_grid_slip.patch) | the [[fault]] of signoff/mdac_caps.toml | @LFAULT@ |
-| circuit fault | the bias diode's width typed 1 um for 4 um (tests/faults/bias_diode_width.patch): the pair mirrors 80 times the bench current | the [[fault]] of signoff/mdac.toml, aimed at the power bench | @CFAULT@ |
-| extracted stage | every locked row on the extracted core | signoff run signoff/mdac.toml: mdac_caps and ppfamp by their [[cell]] layout keys, the other cells as schematics | @STAGE@ |
+| mdac_caps | Cs and Cf of each side from 16 equal cap_cmim units of 6.4 um on a common-centroid grid with a ring of dummies (layout/mdac_caps.tcl; docs/plots/layout_mdac_caps.png) | signoff run signoff/mdac_caps.toml (kind analog: DRC, LVS, extraction, the ratio rows at typ, slow_hot, fast_cold) | met (DRAWN1): DRC clean, LVS matched, Cs/Cf ratio error 0.00041 % (p) and 0.0045 % (n) against 0.1 %; 3008.7 um2, 88 fF of extracted wiring |
+| ppfamp | pair, replicas and loads in two-finger units interdigitated between the halves with end dummies; divider segments and the 15 trim units interleaved between the halves (layout/ppfamp.tcl; docs/plots/layout_ppfamp.png) | signoff run signoff/ppfamp.toml (DRC, LVS, extraction, the row gres_step: largest g_res step over gm/500 on the extracted cell) | met (DRAWN1): DRC clean, LVS matched, largest g_res step 0.455 of gm/500 (at most 1); 11397 um2, 703 fF of extracted wiring |
+| layout fault | one unit of the grid typed Cf where the plan has Cs (tests/faults/mdac_caps_grid_slip.patch) | the [[fault]] of signoff/mdac_caps.toml | caught (DRAWN1): LVS goes from pass to fail |
+| circuit fault | the bias diode's width typed 1 um for 4 um (tests/faults/bias_diode_width.patch): the pair mirrors 80 times the bench current | the [[fault]] of signoff/mdac.toml, aimed at the power bench | the entry's sign-off run (CI6) had not finished when this was written; the patch's width gives the pair 80 times the bench current, about 4 times the amplifier's supply current |
+| extracted stage | every locked row on the extracted core | signoff run signoff/mdac.toml: mdac_caps and ppfamp by their [[cell]] layout keys, the other cells as schematics | met at their corners (CI4): job, job_typ, gain, dc_gain, phase_margin, no_latch; supply_current (REVIEW2, power); not met: settling 8.111 ns at slow_hot (pending); not judged: gain_mismatch (pending) and comp_offset (CI4 stopped before it) |
 
 ## Cell notes
 
