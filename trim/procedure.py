@@ -27,9 +27,9 @@ nearest 2 among the codes below the first invalid one (trim/select.py).
    code down, over the codes whose chord is positive or unsettled, until
    it is positive (below cancellation it stays positive: the codes below
    take no part unless select.next_codes() asks for them). A code whose
-   operating point no attempt finds (near cancellation the DC problem is
-   near-singular, and some mismatch samples find none at any code) is not
-   shown positive: it is rejected, and counted in small_signal_no_op; past
+   operating point the small-signal deck does not find (near cancellation
+   the DC problem is near-singular, and some mismatch samples find none at
+   any code) is not shown positive: it is rejected, and counted in small_signal_no_op; past
    MAX_NO_OP such codes the trim stops. A code whose
    chord is not settled but whose small-signal gain is positive is
    measured again with LONG_HOLD, and counts as invalid if it still is not
@@ -178,7 +178,7 @@ class Trim:
         return res
 
     def _small_signal(self, r):
-        """a0_ss of one code. Where no attempt finds the code's operating
+        """a0_ss of one code. Where the small-signal deck finds no operating
         point, its small-signal gain is not shown positive, so the code is
         rejected (a0_ss nan) and the search goes on below it; past
         MAX_NO_OP such codes the trim stops."""

@@ -23,8 +23,9 @@ point. With K = 0.3 the servo line is steeper than the
 open-loop characteristic wherever its gain exceeds 1/K = 3.3, so the
 operating point is unique even for an over-cancelled code, whose open-loop
 characteristic is S-shaped (K = 10 made ngspice's operating point fail, and
-K = 1 at slow_cold, code 6, on the extracted core; K = 0.3 reached the same
-points within 5 uV of residue where K = 1 converged); the servo acts through 1 GH, so that
+K = 1 at slow_cold, code 6, on the extracted core; K = 0.3 reached the
+same points within 5 uV of residue where K = 1 converged); the servo acts
+through 1 GH, so that
 at 10 kHz it injects less than 1e-3 of the current in the top plates'
 capacitance. The operating point's output common mode must lie within 2 %
 of the transient's (the bias lines still recover from each cycle's clock
@@ -69,8 +70,6 @@ LATCHED = ["xdut.xch.oa", "xdut.xch.ob", "xdut.xcl.oa", "xdut.xcl.ob",
 # share of a trim step (typ: vcnc 14 mV within p2)
 BIAS = ["xdut.vbn", "xdut.xbias.vbd", "xdut.vcn", "xdut.vcnc"]
 HELD = BOOSTED + LATCHED + ["vcm"] + BIAS
-# starting point of the operating point (nodesets)
-START = ["voutp", "voutn"]
 # what a transient saves for the deck: the holds and the top plates
 LEVELS = HELD + ["xdut.vxp", "xdut.vxn"]
 
@@ -79,7 +78,7 @@ def _load_node(n):
     return n.startswith("xld.") or n in ("ldh", "ldl")
 
 
-def deck(header, netlist, code, levels, vin, part, load=True, pm=False, nodeset=False):
+def deck(header, netlist, code, levels, vin, part, load=True, pm=False):
     """levels: node -> V for LEVELS and voutp/voutn, plus 'vres' (the
     servo's target). load=False leaves the load stage out (a DC deck: it
     carries no current in this state, and the stage's draw stays). part:
@@ -88,8 +87,6 @@ def deck(header, netlist, code, levels, vin, part, load=True, pm=False, nodeset=
     held = [n for n in HELD if load or not _load_node(n)]
     holds = "\n".join(f"Lh{k} {n} hh{k} {HOLD_L}\nVh{k} hh{k} 0 {levels[n]:.7f}"
                       for k, n in enumerate(held))
-    start = (".nodeset " + " ".join(f"v({n})={levels[n]:.6f}" for n in START)
-             if nodeset else "")
     vxp, vxn = levels["xdut.vxp"], levels["xdut.vxn"]
     k2 = SERVO_K / 2
     err = f"(v(voutp) - v(voutn) - {levels['vres']:.7f})"
@@ -140,7 +137,6 @@ Vt2 t2 0 {{{b[2]}*vdd}}
 Vt3 t3 0 {{{b[3]}*vdd}}
 * --- holds at the transient's levels ---
 {holds}
-{start}
 * top plates: at the transient's levels, servoed to the target residue
 Lsp xdut.vxp hsp {SERVO_L}
 Lsn xdut.vxn hsn {SERVO_L}
@@ -159,17 +155,17 @@ optran 1 1 1 1p 1p 0
 """
 
 
-# one operating-point attempt: the nodesets of an earlier second attempt
-# were never needed at the five corners once the servo was centred and
-# rescued no code in 14 mismatch samples at slow_cold, and a failed
-# attempt costs about 4 minutes of gmin and source stepping. The
+# one operating-point attempt, without nodesets: the nodesets on the
+# outputs of an earlier second attempt were never needed at the five
+# corners once the servo was centred and rescued no code in 14 mismatch
+# samples at slow_cold, and a failed attempt costs about 4 minutes of gmin and source stepping. The
 # transient operating point that ngspice tries last is cut to 1 ps:
 # wherever it finished (6 decks of 8 mismatch samples at slow_cold) it had
 # reached another point (outputs 0.21 to 1.08 V of common mode, or a
 # residue of 0.1 to 0.66 V), after minutes. Holding the outputs at the
 # transient's levels did not converge either (a mismatch sample at
-# slow_cold, code 6). (nodeset, folder suffix)
-ATTEMPTS = ((False, ""),)
+# slow_cold, code 6).
+#
 # one analysis a deck: a second operating point in the same run (before an
 # ac) starts from the first one's end state, and at fast_cold, code 2, its
 # gmin and source stepping failed and the transient operating point ran
@@ -179,9 +175,9 @@ PARTS = {False: ("op", "aci"), True: ("op", "acv", "aci")}
 
 
 class OperatingPointError(bench.BenchError):
-    """No attempt found the transient's operating point (ngspice did not
-    converge, or converged elsewhere). fp: the mismatch fingerprint that
-    the decks printed."""
+    """No operating point of the transient's (ngspice did not converge, or
+    converged elsewhere). fp: the mismatch fingerprint that the decks
+    printed."""
 
     def __init__(self, text, fp=None):
         super().__init__(text)
@@ -194,30 +190,28 @@ NO_OP = ("The operating point could not be simulated", "Transient op failed")
 
 def _run(code, levels, vin, folder, name, load, pm):
     header, netlist = bench.signoff_files()
-    errors, fps = [], set()
-    for nodeset, suffix in ATTEMPTS:
-        tag = name + suffix
-        sub = os.path.join(folder, tag)
-        try:
-            a0 = None
-            for part in PARTS[pm]:
-                text = deck(header, netlist, code, levels, vin, part, load, pm, nodeset)
-                log = bench.run_ngspice(text, sub, f"{tag}_{part}")
-                fps.add(bench.fingerprint(log, f"{tag}_{part}"))
-                if len(fps) != 1:
-                    raise bench.BenchError(f"{tag}: the mismatch fingerprint differs "
-                                           f"between its decks: {sorted(fps)}")
-                if any(t in log for t in NO_OP):
-                    raise OperatingPointError(f"{tag}_{part}: no operating point")
-                bench.check_log(log, f"{tag}_{part}")
-                if part == "op":
-                    _check_op(log, f"{tag}_{part}", levels)
-                if part == "aci":
-                    a0 = _read_a0(log, f"{tag}_{part}")
-            return a0, next(iter(fps)), sub
-        except OperatingPointError as e:
-            errors.append(str(e))
-    raise OperatingPointError("; ".join(errors), next(iter(fps)))
+    sub = os.path.join(folder, name)
+    fps, a0 = set(), None
+    try:
+        for part in PARTS[pm]:
+            tag = f"{name}_{part}"
+            log = bench.run_ngspice(deck(header, netlist, code, levels, vin, part, load, pm),
+                                    sub, tag)
+            fps.add(bench.fingerprint(log, tag))
+            if len(fps) != 1:
+                raise bench.BenchError(f"{name}: the mismatch fingerprint differs "
+                                       f"between its decks: {sorted(fps)}")
+            if any(t in log for t in NO_OP):
+                raise OperatingPointError(f"{tag}: no operating point")
+            bench.check_log(log, tag)
+            if part == "op":
+                _check_op(log, tag, levels)
+            if part == "aci":
+                a0 = _read_a0(log, tag)
+    except OperatingPointError as e:
+        e.fp = next(iter(fps))
+        raise
+    return a0, next(iter(fps)), sub
 
 
 def _check_op(log, name, levels):
