@@ -88,13 +88,15 @@ def main():
     # the latch run at the chosen code, with the middle code if it was not
     # measured
     codes = [code] + ([] if bench.MID_CODE in trim.results else [bench.MID_CODE])
-    k, fp = procedure.transient(codes, folder, "latch", kick_code=code)
+    k, fp = procedure.transient(codes, folder, "latch", kick_code=code,
+                                states=False)
     if fp != trim.fp:
         raise TrimError(f"latch run: the mismatch draw changed ({fp} against {trim.fp})")
     mid = trim.results.get(bench.MID_CODE) or k[bench.MID_CODE]
     # the loop gain at the operating point the trim judged (its transient)
     pm, fu, t_dc, a0_10k, fp_lg = smallsig.phase_margin(code, r.levels,
-                                                        procedure.VIN_A, folder)
+                                                        procedure.VIN_A, folder,
+                                                        r.state)
     if fp_lg != trim.fp:
         raise TrimError(f"loop gain: the mismatch draw changed ({fp_lg} against {trim.fp})")
     # the small-signal interstage gain implied by the loop gain at 10 kHz

@@ -222,11 +222,14 @@ STEP_FINE = "0.1n"
 
 
 def deck(schedule, header, netlist, title="niala-mdac two-stage bench",
-         extra_save=(), step=STEP_TRIM, options=None):
-    """The transient deck of a schedule."""
+         extra_save=(), step=STEP_TRIM, options=None, states=False):
+    """The transient deck of a schedule. states: every vector is kept and
+    written to STATES (binary), for the stage's state at given times."""
     if options is None:
         options = ".option trtol=10" if step == STEP_TRIM else ""
     save = " ".join(f"v({n})" for n in list(SAVED) + list(extra_save))
+    keep = f"set filetype=binary\nwrite {STATES}" if states else ""
+    saves = "" if states else f"save {save} i(vdd)"
     trims = "\n".join(f"Vt{b} t{b} 0 PWL({schedule.pwl_trim(b)})" for b in range(4))
     return f"""{title}
 {circuit(header, netlist)}
@@ -250,9 +253,10 @@ Ik voutn voutp PWL({schedule.pwl_kick()})
 {options}
 .tran {step} {schedule.t_end * 1e9:.3f}n uic
 .control
-save {save} i(vdd)
+{saves}
 run
 wrdata wave.txt {save} i(vdd)
+{keep}
 let fp = {FINGERPRINT}
 echo FINGERPRINT $&fp
 .endc
@@ -301,6 +305,7 @@ class Wave:
             raise BenchError(f"{path}: expected {len(names)} vectors")
         self.t = a[:, 0]
         self.v = {n: a[:, 2 * k + 1] for k, n in enumerate(names)}
+        self.state = {}          # t -> {node: V}, where simulate() read it
 
     def at(self, name, t):
         import numpy as np
@@ -328,16 +333,17 @@ class Wave:
 RETRY_OPTIONS = ".option reltol=1e-4"
 
 
-def simulate(schedule, folder, name, extra_save=(), step=STEP_TRIM):
+def simulate(schedule, folder, name, extra_save=(), step=STEP_TRIM, state_at=()):
     """One transient; repeated once with tighter settings if it stops early.
-    Returns (wave, log, fingerprint)."""
+    Returns (wave, log, fingerprint). state_at: times at which the stage's
+    whole state is read (wave.state[t]: node -> V, DUT_NODES only)."""
     try:
-        return _simulate(schedule, folder, name, extra_save, step, None)
+        return _simulate(schedule, folder, name, extra_save, step, None, state_at)
     except BenchError as first:
         if "stopped at" not in str(first) and "no waveform" not in str(first):
             raise
         return _simulate(schedule, folder, name + "_retry", extra_save,
-                         STEP_FINE, RETRY_OPTIONS)
+                         STEP_FINE, RETRY_OPTIONS, state_at)
 
 
 def signoff_files():
@@ -349,13 +355,14 @@ def signoff_files():
     return header, netlist
 
 
-def _simulate(schedule, folder, name, extra_save, step, options):
+def _simulate(schedule, folder, name, extra_save, step, options, state_at=()):
     header, netlist = signoff_files()
     text = deck(schedule, header, netlist, extra_save=extra_save, step=step,
-                options=options)
+                options=options, states=bool(state_at))
     wave = os.path.join(folder, "wave.txt")
-    if os.path.exists(wave):
-        os.remove(wave)
+    for f in (wave, os.path.join(folder, STATES)):
+        if os.path.exists(f):
+            os.remove(f)
     log = run_ngspice(text, folder, name)
     names = list(SAVED) + list(extra_save)
     w = Wave(wave, [f"v({n})" for n in names] + ["i(vdd)"])
@@ -365,4 +372,66 @@ def _simulate(schedule, folder, name, extra_save, step, options):
         raise BenchError(f"{name}: the transient stopped at {w.t[-1]:.3e} s of "
                          f"{schedule.t_end:.3e} s (see {name}.log)")
     check_log(log, name)
+    if state_at:
+        w.state = read_states(os.path.join(folder, STATES), state_at)
     return w, log, fingerprint(log, name)
+
+
+# The stage's whole state at chosen times of a transient, for the DC decks
+# of trim/smallsig.py: without it their operating point failed in many
+# mismatch samples at slow_cold (gmin and source stepping failed, about 4
+# minutes a deck); started from the transient's own node voltages it
+# converges in seconds. The raw file (all vectors, tens of MB) is read and
+# removed at once.
+STATES = "states.raw"
+# the stage under test's port nets in circuit(); its inner nodes are xdut.*
+DUT_PORTS = ("vinp vinn voutp voutn vrefp vrefn vcm ibias clk t0 t1 t2 t3 "
+             "dh dl vdd").split()
+
+
+def _dut_node(name):
+    return "#" not in name and (name.startswith("xdut.") or name in DUT_PORTS)
+
+
+def read_states(path, times):
+    """{t: {node: V}} from an ngspice binary raw file: the node voltages of
+    the stage under test (not the devices' inner nodes, not the load),
+    interpolated at each time."""
+    import numpy as np
+    try:
+        with open(path, "rb") as f:
+            raw = f.read()
+    except OSError as e:
+        raise BenchError(f"no states written: {e}")
+    finally:
+        if os.path.exists(path):
+            os.remove(path)
+    mark = raw.find(b"Binary:\n")
+    if mark < 0:
+        raise BenchError(f"{path}: not a binary raw file")
+    head = raw[:mark].decode("ascii", "replace").splitlines()
+    try:
+        nv = int(next(l for l in head if l.startswith("No. Variables:")).split(":")[1])
+        npt = int(next(l for l in head if l.startswith("No. Points:")).split(":")[1])
+        k0 = head.index("Variables:")
+    except (StopIteration, ValueError) as e:
+        raise BenchError(f"{path}: unreadable header ({e})")
+    var = [l.split() for l in head[k0 + 1:k0 + 1 + nv]]
+    data = np.frombuffer(raw, dtype="<f8", offset=mark + len("Binary:\n"))
+    if len(var) != nv or data.size != nv * npt or var[0][1] != "time":
+        raise BenchError(f"{path}: {data.size} values for {nv} vectors of "
+                         f"{npt} points")
+    data = data.reshape(npt, nv)
+    t = data[:, 0]
+    cols = {}
+    for k, v in enumerate(var):
+        if v[2] == "voltage" and v[1].startswith("v(") and _dut_node(v[1][2:-1]):
+            cols[v[1][2:-1]] = k
+    if "xdut.vxp" not in cols:
+        raise BenchError(f"{path}: no node of the stage under test")
+    out = {}
+    for tt in times:
+        if not t[0] <= tt <= t[-1]:
+            raise BenchError(f"state read at {tt:.3e} s outside the run")
+        out[tt] = {n: float(np.interp(tt, t, data[:, k])) for n, k in cols.items()}
+    return out

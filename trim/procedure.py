@@ -26,11 +26,11 @@ nearest 2 among the codes below the first invalid one (trim/select.py).
    operating point reads -3350). The small signal is taken from the top
    code down, over the codes whose chord is positive or unsettled, until
    it is positive (below cancellation it stays positive: the codes below
-   take no part unless select.next_codes() asks for them). A code whose
-   operating point the small-signal deck does not find (near cancellation
-   the DC problem is near-singular, and some mismatch samples find none at
-   any code) is not shown positive: it is rejected, and counted in small_signal_no_op; past
-   MAX_NO_OP such codes the trim stops. A code whose
+   take no part unless select.next_codes() asks for them). The decks
+   start from the transient's state at the reading (every node of the
+   stage under test). A code whose operating point the small-signal deck
+   still does not find is not shown positive: it is rejected, and counted
+   in small_signal_no_op; past MAX_NO_OP such codes the trim stops. A code whose
    chord is not settled but whose small-signal gain is positive is
    measured again with LONG_HOLD, and counts as invalid if it still is not
    settled.
@@ -89,6 +89,8 @@ class CodeResult:
         self.levels = {n: w.at(n, ta) for n in levels}
         self.levels.update(vres=ra, ocm=(w.at("voutp", ta) + w.at("voutn", ta)) / 2,
                            voutp=w.at("voutp", ta), voutn=w.at("voutn", ta))
+        # every node of the stage there: the small-signal decks start from it
+        self.state = w.state.get(ta)
         self.latch = None
         if conv_b.kick:
             th = conv_b.t_normal + conv_b.kick_at - 0.2e-9
@@ -115,14 +117,16 @@ def conversions(code, hold=HOLD, kick=False):
                              kick_at=KICK_AT, code=code)]
 
 
-def transient(codes, folder, name, hold=HOLD, kick_code=None):
-    """One transient of several codes: ({code: CodeResult}, fingerprint)."""
+def transient(codes, folder, name, hold=HOLD, kick_code=None, states=True):
+    """One transient of several codes: ({code: CodeResult}, fingerprint).
+    states: read the stage's whole state at each code's vin_a reading."""
     convs = []
     for c in codes:
         convs += conversions(c, hold, kick=(c == kick_code))
     s = bench.Schedule(convs)
     w, log, fp = bench.simulate(s, os.path.join(folder, name), "trim",
-                                extra_save=smallsig.LEVELS)
+                                extra_save=smallsig.LEVELS,
+                                state_at=[c.t_hold for c in convs[::2]] if states else ())
     out = {c: CodeResult(w, convs[2 * k], convs[2 * k + 1], smallsig.LEVELS)
            for k, c in enumerate(codes)}
     return out, fp
@@ -184,7 +188,8 @@ class Trim:
         MAX_NO_OP such codes the trim stops."""
         self.ss_runs += 1
         try:
-            r.a0_ss, fp = smallsig.small_signal(r.code, r.levels, VIN_A, self.folder)
+            r.a0_ss, fp = smallsig.small_signal(r.code, r.levels, VIN_A, self.folder,
+                                                 r.state)
         except smallsig.OperatingPointError as e:
             self.ss_no_op += 1
             self._same_sample(e.fp, f"small signal of code {r.code}")

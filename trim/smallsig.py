@@ -78,12 +78,17 @@ def _load_node(n):
     return n.startswith("xld.") or n in ("ldh", "ldl")
 
 
-def deck(header, netlist, code, levels, vin, part, load=True, pm=False):
+def deck(header, netlist, code, levels, vin, part, load=True, pm=False, state=None):
     """levels: node -> V for LEVELS and voutp/voutn, plus 'vres' (the
     servo's target). load=False leaves the load stage out (a DC deck: it
     carries no current in this state, and the stage's draw stays). part:
-    one analysis a deck (PARTS)."""
+    one analysis a deck (PARTS). state: node -> V of the stage under test
+    in the transient, where the operating point starts (nodesets)."""
+    if not state:
+        raise bench.BenchError(f"code {code}: no transient state to start the "
+                               f"operating point from")
     b = bench.trim_bits(code)
+    nodesets = "\n".join(f".nodeset v({n})={v:.9g}" for n, v in sorted(state.items()))
     held = [n for n in HELD if load or not _load_node(n)]
     holds = "\n".join(f"Lh{k} {n} hh{k} {HOLD_L}\nVh{k} hh{k} 0 {levels[n]:.7f}"
                       for k, n in enumerate(held))
@@ -142,7 +147,9 @@ Lsp xdut.vxp hsp {SERVO_L}
 Lsn xdut.vxn hsn {SERVO_L}
 Bsp hsp 0 V = {vxp:.7f} + {k2}*{err}
 Bsn hsn 0 V = {vxn:.7f} - {k2}*{err}
-{loadrc}* --- shunt current injection (ac only) ---
+{loadrc}* --- start: the transient's state at the reading ---
+{nodesets}
+* --- shunt current injection (ac only) ---
 Iip 0 xdut.vxp dc 0 ac 0
 Iin 0 xdut.vxn dc 0 ac 0
 * --- control ---
@@ -155,16 +162,14 @@ optran 1 1 1 1p 1p 0
 """
 
 
-# one operating-point attempt, without nodesets: the nodesets on the
-# outputs of an earlier second attempt were never needed at the five
-# corners once the servo was centred and rescued no code in 14 mismatch
-# samples at slow_cold, and a failed attempt costs about 4 minutes of gmin and source stepping. The
-# transient operating point that ngspice tries last is cut to 1 ps:
-# wherever it finished (6 decks of 8 mismatch samples at slow_cold) it had
-# reached another point (outputs 0.21 to 1.08 V of common mode, or a
-# residue of 0.1 to 0.66 V), after minutes. Holding the outputs at the
-# transient's levels did not converge either (a mismatch sample at
-# slow_cold, code 6).
+# the operating point starts from the transient's own state (every node
+# of the stage under test at the reading, .nodeset): from ngspice's own
+# start, gmin and source stepping failed at 5 of 8 mismatch samples at
+# slow_cold (about 4 minutes a deck), and neither nodesets on the outputs,
+# holding the outputs, nor the transient operating point (which reached
+# other points) rescued them; from the transient's state the same 8 samples
+# converged at every code, in about 3 s a deck (Design failures, item 30h).
+# The transient operating point that ngspice tries last stays cut to 1 ps.
 #
 # one analysis a deck: a second operating point in the same run (before an
 # ac) starts from the first one's end state, and at fast_cold, code 2, its
@@ -188,14 +193,15 @@ class OperatingPointError(bench.BenchError):
 NO_OP = ("The operating point could not be simulated", "Transient op failed")
 
 
-def _run(code, levels, vin, folder, name, load, pm):
+def _run(code, levels, vin, folder, name, load, pm, state):
     header, netlist = bench.signoff_files()
     sub = os.path.join(folder, name)
     fps, a0 = set(), None
     try:
         for part in PARTS[pm]:
             tag = f"{name}_{part}"
-            log = bench.run_ngspice(deck(header, netlist, code, levels, vin, part, load, pm),
+            log = bench.run_ngspice(deck(header, netlist, code, levels, vin, part, load, pm,
+                                         state),
                                     sub, tag)
             fps.add(bench.fingerprint(log, tag))
             if len(fps) != 1:
@@ -238,22 +244,23 @@ def _read_a0(log, name):
     return float(a0[0][0])
 
 
-def small_signal(code, levels, vin, folder):
+def small_signal(code, levels, vin, folder, state):
     """The signed small-signal open-loop gain at one code's operating point
     (review R1), from a deck without the load: (a0_ss, fingerprint)."""
     a0, fp, _ = _run(code, levels, vin, folder, f"ss{code:02d}", load=False,
-                     pm=False)
+                     pm=False, state=state)
     return a0, fp
 
 
-def phase_margin(code, levels, vin, folder):
+def phase_margin(code, levels, vin, folder, state):
     """Loop gain at one code: (pm_deg, f_unity_hz, t_dc, a0_10k, fingerprint);
     t_dc is the loop gain T at 10 kHz, signed. The load stage is its
     sampling input (LOAD_R, LOAD_C a side): with the whole load stage the
     DC operating point did not converge at slow_cold (gmin and source
     stepping, then the transient operating point, for over 20 minutes)."""
     import numpy as np
-    a0, fp, sub = _run(code, levels, vin, folder, "loopgain", load=False, pm=True)
+    a0, fp, sub = _run(code, levels, vin, folder, "loopgain", load=False, pm=True,
+                       state=state)
     try:
         v = np.loadtxt(os.path.join(sub, "lg_v.txt"))
         i = np.loadtxt(os.path.join(sub, "lg_i.txt"))

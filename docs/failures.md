@@ -444,6 +444,18 @@ CORNER`.
     each failed attempt took about 4 minutes. One attempt a code now, and
     a trim stops at its second such code; the samples that stop leave the
     mismatch row unjudged (pending, mdac:spec:gain_mismatch).
+30h. **The same samples: no operating point from ngspice's own start.**
+    A copy of a failing deck (slow_cold, sample 3, code 6) failed gmin and
+    source stepping with the servo, with a shunt of 1 Tohm on every node,
+    and with the top plates and the outputs both held at the transient's
+    levels: the amplifier was not the cause, the rest of the stage's DC
+    problem was (switches, latches and boosted nodes). *Fix:* the trim
+    transient writes every node of the stage under test at each reading
+    and the small-signal decks start from it (.nodeset): that deck
+    converged in 2 s at a residue 0.05 mV from the transient's; in a run
+    of 8 samples at slow_cold (MM2) every code converged, about 3 s a
+    deck, and all 8 trims chose a code (the same 8 had 5 trims stopped
+    before, MM1).
 
 ## Drawn core (layout)
 
