@@ -66,44 +66,49 @@ tables) and `make plots` (docs/plots).
 Every figure below is on the extracted core (mdac_caps and ppfamp from
 their layouts, the other cells as schematics) unless it says otherwise.
 
-**Runs.** *CI4*: `bash .ci/run` on a clean clone of commit 60658fe with an
-empty HOME, 2026-12-23: `make test` (69 passed), `make layout`, the
-sign-off of crossings (SIGNOFF OPEN, 119 s of spec), then the sign-off of
-signoff/mdac.toml, stopped 29 minutes after the start, once its five nominal trims
-and five job benches had finished, because its mismatch trims ran long
-(Design failures, item 30g); the figures below are from those nominal
-runs, which the later commits (the mismatch trims' handling of a missing
-operating point, the pending list) do not touch. *CI6*: `bash .ci/run` on
-a clean clone of commit 68152ae, started at 13:28 and still running when
-this was written: its verdict is not recorded here. *DRAWN1*: `signoff
-run` of signoff/mdac_caps.toml and signoff/ppfamp.toml on commit 68152ae
-(both SIGNOFF PASS). *REVIEW2*: `make review` (`signoff sim
-signoff/mdac.toml BENCH --samples 0` for each bench that no row uses, at
-the five corners) on commit 97748ce, the same circuits and layout.
-*TRIM5*: `signoff sim signoff/mdac.toml trim --samples 0` at the five
-corners on commit 97748ce. *CROSS1*: `signoff run signoff/crossings.toml`
-on commit b1d93d0 (the same amplifier and layout), with the blocks'
-five-corner references (Design review table, crossing corners).
+**Runs.** *CI7*: `bash .ci/run` on a clean clone of commit 837834a with
+an empty HOME, 2026-12-23, 18:17 to 19:17 UTC on 8 cores (with two or
+three other ngspice runs of block studies beside it): `make test` (75
+passed), `make layout`, then the sign-off of every configuration:
+crossings SIGNOFF OPEN, mdac SIGNOFF OPEN (every failing row pending; the
+circuit fault caught), mdac_caps and ppfamp SIGNOFF PASS; exit 0, 3601 s
+in all. Its nominal trims and job benches gave the same figures as *CI4*
+(`bash .ci/run` on a clean clone of commit 60658fe, stopped once those
+had finished), from which the plots were drawn. *MM1*, *MM2*, *MM40*:
+`signoff sim signoff/mdac.toml trim --corner slow_cold --samples N` on
+commits 1348766 (N = 8: 5 trims stopped without a small-signal operating
+point), 79c1b7a (N = 8: all 8 trimmed, the small-signal decks started
+from the transient's state) and 79c1b7a (N = 40: all 40 trimmed).
+*DRAWN1*: `signoff run` of signoff/mdac_caps.toml and
+signoff/ppfamp.toml on commit 68152ae (both SIGNOFF PASS, as in CI7).
+*REVIEW2*: `make review` (`signoff sim signoff/mdac.toml BENCH --samples
+0` for each bench that no row uses, at the five corners) on commit
+97748ce; no cell has changed since. *TRIM5*: `signoff sim
+signoff/mdac.toml trim --samples 0` at the five corners on commit 97748ce
+(the same codes, gains and a0 as CI7). *CROSS1*: `signoff run
+signoff/crossings.toml` on commit b1d93d0 (the same cells as CI7, which
+gave the same verdict), with the blocks' five-corner references (Design
+review table, crossing corners).
 
 **The specification's rows** (worst corner; the limits are the locked
 file's):
 
 | row | limit | value | where | run | status |
 |---|---|---|---|---|---|
-| job | <= 1.0 LSB | 0.6439 | slow_hot | CI4 | met |
-| job_typ | <= 1.0 LSB | 0.3363 | typ | CI4 | met |
-| gain | 1.984 to 2.016 | 1.984792 | slow_hot (1.9848 to 1.9932) | CI4, TRIM5 | met |
-| gain_mismatch | >= 0.975 | not judged | slow_cold, 40 samples | CI4 | pending: trims stop without a small-signal operating point |
-| dc_gain | >= 501.2 V/V | 586.67 | slow_hot | CI4, TRIM5 | met |
-| phase_margin | >= 60 deg | 94.75 | fast_hot | CI4, TRIM5 | met |
-| no_latch | <= 0 | 0 | all | CI4, TRIM5 | met |
-| settling | <= 8.0 ns | 8.111 | slow_hot | CI4 | not met: pending |
-| settling_stretch | <= 6.5 ns | 8.111 | slow_hot | CI4 | not met (stretch) |
-| supply_current | <= 1.2 mA | 1.10631 | typ | REVIEW2 (power) | met |
-| comp_offset | <= 100 mV | not read | typ, 40 samples | none | CI4 stopped before it; -28.3 / +26.4 mV in CI2 (the same comparators and ladder, before the benches got their source impedances) |
+| job | <= 1.0 LSB | 0.6439 | slow_hot | CI7 | met |
+| job_typ | <= 1.0 LSB | 0.3363 | typ | CI7 | met |
+| gain | 1.984 to 2.016 | 1.984792 | slow_hot (1.9848 to 1.9932) | CI7, TRIM5 | met |
+| gain_mismatch | >= 0.975 | 1 (40 of 40; gain 1.9901 to 1.9956, codes 4 to 6) | slow_cold, 40 samples | CI7, MM40 | met |
+| dc_gain | >= 501.2 V/V | 586.67 | slow_hot | CI7, TRIM5 | met |
+| phase_margin | >= 60 deg | 94.75 | fast_hot | CI7, TRIM5 | met |
+| no_latch | <= 0 | 0 | all | CI7, TRIM5 | met |
+| settling | <= 8.0 ns | 8.111 | slow_hot | CI7 | not met: pending |
+| settling_stretch | <= 6.5 ns | 8.111 | slow_hot | CI7 | not met (stretch) |
+| supply_current | <= 1.2 mA | 1.1063 | typ | CI7, REVIEW2 (power) | met |
+| comp_offset | <= 100 mV | 29.596 (3 sigma; samples -28.5 to +29.6) | typ, 40 samples | CI7 | met |
 | sndr, model_gain, logic, flow | | not built | | | pending |
 
-**Per corner** (job and trim from CI4, power from REVIEW2's power run,
+**Per corner** (job and trim from CI7, the same as CI4's; power from REVIEW2's power run,
 the rest from REVIEW2; written by docs/results_table.py):
 
 | figure | typ | slow_hot | slow_cold | fast_cold | fast_hot |
@@ -150,8 +155,20 @@ at typ, CI4), settle.png (the +-0.4 V steps at slow_hot against their
 long-hold values, CI4), layout_mdac_caps.png and layout_ppfamp.png (the
 drawn cells, layout_png.py from `make layout`).
 
-**Bench times** (review F8 and R5; from the file times of CI4 on 8 cores,
-each ngspice run on one core): a nominal trim (one transient of three codes, two or three small-signal runs, the latch run and the loop gain) 3.9 to 4.7 minutes a corner; a mismatch sample's trim (no latch run or loop gain) 0.1 to 18.7 minutes, median 9.5, the long ones those whose small-signal operating point fails (about 4 minutes an attempt); the job bench (its own trim, then 24 conversions) 8.4 to 9.2 minutes a corner; the crossings configuration 119 s of spec on 8 cores (CROSS1: 449 s on 2). The whole .ci/run is not yet timed on this design: CI4 was stopped 29 minutes after its start with most of its 40 mismatch trims unfinished, so it exceeds the 30 minutes aimed at (pending, ci_time).
+**Bench times** (review F8 and R5; from the file times of CI7 on 8 cores,
+each ngspice run on one core, with two or three other ngspice runs beside
+it): a nominal trim (one transient of three codes, two or three
+small-signal runs, the latch run and the loop gain) 7.1 to 9.1 minutes a
+corner (3.5 minutes at typ alone, run SP_TYP: `signoff sim -j 1
+signoff/mdac.toml trim --corner typ --samples 0` on commit f59fd93); a
+mismatch sample's trim (no latch run or loop gain) 3.6 to 10.2 minutes,
+median 5.8 (27 samples in one transient, 13 in two; each small-signal
+deck about 3 s); the job bench (its own trim, then 24 conversions) 20.4 to
+21.7 minutes a corner, most of it the 601 ns transient at 0.1 ns; power
+4.0 minutes; the 40 offset samples 0.1 to 0.2 minutes each; the circuit
+fault 210 s; the crossings configuration 185 s of spec. The whole
+.ci/run took 60.0 minutes (CI7) against the 30 aimed at (pending,
+ci_time); the previous landing's CI on the same design passed in 3946 s.
 
 ## Files
 

@@ -274,6 +274,18 @@ CORNER`.
     about vdd; the latch regenerates slowly near mid-rail. Not fixed: the
     decode waits for the decision (review F7), so a late decision delays the
     reference; the settling figure includes it.
+18b. **A faster StrongARM within the budgets: 0.708 ns at slow_cold (a
+    first cut, not in the cell).** Pairs 6/0.5 um in 4 fingers, tail 8.8
+    um, latch NMOS 1.8/0.25 um and PMOS 2/0.13 um in 2 fingers (bench
+    sacomp_speed, scratch): 0.780 to 0.708 ns at slow_cold, 0.636 to
+    0.543 at slow_hot, 0.704 and 0.539 at x_ss_cold and x_ss_bcs; 4.9 to
+    8.0 uA; offset 3 sigma 23.3 mV (40 samples, typ); the trim at typ
+    1.992165 (code 7). *Cause of the rest:* near mid-rail both latch
+    devices regenerate in weak inversion (90 to 100 ps a time constant)
+    after an input gain of 15 to 20; a 20 um pair reaches 0.57 ns but
+    its strobe kick on the 1 pF taps moves the trip point +24 mV. The cut
+    moves it +9.2 mV at x_ff_wcs, 0.8 mV inside the bench's coarse ramp,
+    so it waits for larger tap capacitors in refladder before it goes in.
 
 41. **Interstage gain 0.24 % low from the comparators' kickback through
     the driver.** The two-point gain after the holds at a code of
@@ -334,6 +346,26 @@ CORNER`.
     of the cells takes the kit's own formulas (Design review table, cell
     notes: junction areas); bench bootsw at typ: i_ua 7.3786 to
     7.3838 uA, q_in_fc 22.560 to 22.564, ron_max_ohm 82.4957 to 82.4964.
+24g. **Flatness with msw in an isolated p-well: met, but the gain moved
+    (a first cut, not in the cell).** msw (9 um) in the kit's isolated
+    p-well (nBuLay under an n-well ring on vdd), the well taken to bi by a
+    0.5 um NMOS on g while on and held at vss by a 2 um NMOS on n1z while
+    off, mhelp removed: flatness 1.9 to 5.4 % and Ron at most 121 ohm at
+    the five corners and the four crossings (bench bootsw, scratch). Costs:
+    the weak-input charge 22.6 to 31.9 fC and its step -8.2 to -13.4 mV at
+    typ; in the whole stage the trim at typ kept code 7 but read gain
+    1.990441 against 1.992201, chord a0 768 against 967 and small-signal
+    a0 2245 against 4287. *Cause:* mdac_sw holds eight more bootsw (top-
+    plate reset, short, vcm, Cf), and at the top-plate reset the well's
+    fall as the switch opens couples into the top plates: p2 starts 4.4 mV
+    lower and the amplifier's input common mode with it. Also: the kit's
+    isolbox gives ngspice a false operating point (the well at -1.9 V
+    through 1 kohm at typ; dinneredge_mod with dinrevh_mod in dpwdnw), so
+    the cut carried the well junction as one diode from the kit's
+    saturation and capacitance terms, which LVS of a drawn cell would not
+    match. *Not taken:* the dc_gain row's margin at slow_hot (587 against
+    501) does not bear a fifth less a0 unmeasured; next, the well only in
+    the four sampling switches, the top-plate reset kept as it is.
 
 ## Benches and tools
 

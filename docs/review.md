@@ -17,8 +17,14 @@ schematics) unless it says otherwise, and names its run (README, Results):
   the five nominal trims and the five job benches had finished (its
   mismatch trims ran long: Design failures, item 30g); the later commits
   do not touch those nominal runs;
-- CI6: `bash .ci/run` on a clean clone of commit 68152ae, not finished
-  when this was written;
+- CI7: `bash .ci/run` on a clean clone of commit 837834a with an empty
+  HOME: every configuration signed (crossings and mdac SIGNOFF OPEN,
+  mdac_caps and ppfamp SIGNOFF PASS), exit 0, 60.0 minutes on 8 cores
+  with other ngspice runs beside it; its nominal trims and job benches
+  gave CI4's figures;
+- MM1, MM2, MM40: `signoff sim signoff/mdac.toml trim --corner slow_cold
+  --samples N` before (MM1, N = 8) and after (MM2, N = 8; MM40, N = 40)
+  the small-signal decks started from the transient's state;
 - DRAWN1: `signoff run` of signoff/mdac_caps.toml and signoff/ppfamp.toml
   on commit 68152ae;
 - REVIEW2: `make review` on the cells and benches of commit 97748ce (the
@@ -42,7 +48,7 @@ schematics) unless it says otherwise, and names its run (README, Results):
 | F5 | power bench counted the load stage | power: the load on its own supply | met: 1.106 mA at typ (REVIEW2, power) against 1.2, the load stage on its own supply; the bias diode at 4 um (mirror ratio 20) for the settling took it from 0.847 mA |
 | F6 | open-loop gain at a wrong operating point | trim: a0, the smaller of the signed chord and the signed small signal at the operating point | a0 at the chosen code: typ 967, slow_hot 587, slow_cold 1269, fast_cold 1107, fast_hot 633 (TRIM5; all >= 501.2, the chord the smaller everywhere). The model part (model.gain_err_pct) waits for the model: pending |
 | F7 | stale or late decision connects the wrong reference | metastable: a comparator left undecided through p2, then a late decision | met at the five corners (REVIEW2): with one or both comparators undecided through p2 every select line stays below 2.2 mV, the references deliver at most 0.03 fC and the Cs bottom plates move at most 0.10 mV; a decision in the middle of p2 raises sel0 0.13 to 0.29 ns later, with selp and selm below 2.2 mV |
-| F8 | CI time | the whole .ci/run and each bench | not met: the whole .ci/run is over the 30 minutes aimed at and not yet timed to its end; a nominal trim 3.9 to 4.7 minutes a corner, a job bench 8.4 to 9.2, a mismatch sample's trim median 9.5 (0.1 to 18.7) minutes, most of it failed small-signal operating points (README, bench times; pending, ci_time) |
+| F8 | CI time | the whole .ci/run and each bench | not met: 60.0 minutes on 8 cores (CI7, other ngspice runs beside it) against 30; job benches 20.4 to 21.7 minutes each, mismatch trims median 5.8, nominal trims 7.1 to 9.1 under that load (README, bench times; pending, ci_time) |
 | F9 | gain compression | trim: gain at the chosen code against gain_ss = 2/(1 + 1/T), T the small-signal loop gain at 10 kHz | compression 0.31 (typ), 0.50 (slow_hot), 0.26 (slow_cold), 0.29 (fast_cold), 0.30 % (fast_hot) against 0.15 % (TRIM5): not met, pending (review_f9_compression); its cause is gds near the triode edge of loads and pair at +-0.15 V a side (Design failures, item 8c). Gain at the middle code: typ 1.9956, slow_hot 1.9632, slow_cold 1.9984, fast_cold 2.0137, fast_hot 1.9937 |
 
 ## Cases of the second reading
@@ -71,11 +77,11 @@ schematics) unless it says otherwise, and names its run (README, Results):
 
 | id | finding | run | result |
 |---|---|---|---|
-| R1 | the chosen code can be over-cancelled at its own operating point | trim: signed small-signal a0 per code; dc_gain from the smaller | fixed (item 1.0): every chosen code has both a0 positive, and the rejected code above it a negative small signal (typ 8: -2879, slow_hot 13: -7357, slow_cold 6 and 7: negative, fast_cold 3: -4398, fast_hot 8: -8138; TRIM5) |
+| R1 | the chosen code can be over-cancelled at its own operating point | trim: signed small-signal a0 per code; dc_gain from the smaller | fixed (item 1.0): every chosen code has both a0 positive, and the rejected code above it a negative small signal (typ 8: -2879, slow_hot 13: -7357, slow_cold 6 and 7: negative, fast_cold 3: -4398, fast_hot 8: -8138; TRIM5); in mismatch samples likewise, every small-signal operating point found (CI7, MM40: 40 of 40 trimmed, codes 4 to 6) |
 | R2 | the model's gain formula misses a term at the fast corners | model.gain_err_pct with each term of G | not built: the model is not built yet (pending, mdac:spec:model_gain) |
 | R3 | the mismatch fingerprint probes a device in a drawn cell | the extracted runs themselves | fixed: the fingerprint is the bias diode's delvto (bias stays schematic), the headroom probes find devices by their terminals on labelled nets; every trim and job run of CI4 ran on the extracted core |
 | R4 | the stage-code register has no reset | Icarus reset test | not built: the logic is not built yet (pending, mdac_ctrl) |
-| R5 | CI does not fit 30 minutes | bench times; the whole CI | one transient a trim (all codes, the trim sources stepped during p1, one warm-up), an estimate from the amplifier alone and a window of three codes, no latch run or loop gain in mismatch samples; a nominal trim 3.9 to 4.7 minutes (was 7.5 to 10.8); the mismatch samples now cost more than the transients (failed operating points, about 4 minutes an attempt): CI over 30 minutes, pending (ci_time) |
+| R5 | CI does not fit 30 minutes | bench times; the whole CI | one transient a trim (all codes, the trim sources stepped during p1, one warm-up), an estimate from the amplifier alone and a window of three codes, no latch run or loop gain in mismatch samples; the small-signal decks start from the transient's state (3 s a deck, where a failed operating point cost about 4 minutes: Design failures, item 30h); a nominal trim 3.5 minutes at typ alone (was 7.5 to 10.8); the whole CI 60.0 minutes (CI7), over 30: pending (ci_time) |
 
 ## Crossing corners
 
@@ -212,8 +218,8 @@ crossings:spec:ppfamp_trim_range  the 16 codes do not span the drift with the pa
 | mdac_caps | Cs and Cf of each side from 16 equal cap_cmim units of 6.4 um on a common-centroid grid with a ring of dummies (layout/mdac_caps.tcl; docs/plots/layout_mdac_caps.png) | signoff run signoff/mdac_caps.toml (kind analog: DRC, LVS, extraction, the ratio rows at typ, slow_hot, fast_cold) | met (DRAWN1): DRC clean, LVS matched, Cs/Cf ratio error 0.00041 % (p) and 0.0045 % (n) against 0.1 %; 3008.7 um2, 88 fF of extracted wiring |
 | ppfamp | pair, replicas and loads in two-finger units interdigitated between the halves with end dummies; divider segments and the 15 trim units interleaved between the halves (layout/ppfamp.tcl; docs/plots/layout_ppfamp.png) | signoff run signoff/ppfamp.toml (DRC, LVS, extraction, the row gres_step: largest g_res step over gm/500 on the extracted cell) | met (DRAWN1): DRC clean, LVS matched, largest g_res step 0.455 of gm/500 (at most 1); 11397 um2, 703 fF of extracted wiring |
 | layout fault | one unit of the grid typed Cf where the plan has Cs (tests/faults/mdac_caps_grid_slip.patch) | the [[fault]] of signoff/mdac_caps.toml | caught (DRAWN1): LVS goes from pass to fail |
-| circuit fault | the bias diode's width typed 1 um for 4 um (tests/faults/bias_diode_width.patch): the pair mirrors 80 times the bench current | the [[fault]] of signoff/mdac.toml, aimed at the power bench | the entry's sign-off run (CI6) had not finished when this was written; the patch's width gives the pair 80 times the bench current, about 4 times the amplifier's supply current |
-| extracted stage | every locked row on the extracted core | signoff run signoff/mdac.toml: mdac_caps and ppfamp by their [[cell]] layout keys, the other cells as schematics | met at their corners (CI4): job, job_typ, gain, dc_gain, phase_margin, no_latch; supply_current (REVIEW2, power); not met: settling 8.111 ns at slow_hot (pending); not judged: gain_mismatch (pending) and comp_offset (CI4 stopped before it) |
+| circuit fault | the bias diode's width typed 1 um for 4 um (tests/faults/bias_diode_width.patch): the pair mirrors 80 times the bench current | the [[fault]] of signoff/mdac.toml, aimed at the power bench | caught (CI7): the patched stage's supply current 3.553 mA against 1.2, its sign-off run SIGNOFF FAIL, so the [[fault]] passes |
+| extracted stage | every locked row on the extracted core | signoff run signoff/mdac.toml: mdac_caps and ppfamp by their [[cell]] layout keys, the other cells as schematics | met at their corners (CI7): job, job_typ, gain, gain_mismatch (40 of 40; MM40 the same), dc_gain, phase_margin, no_latch, supply_current (1.1063 mA), comp_offset (29.6 mV, 3 sigma); not met: settling 8.111 ns at slow_hot (pending) |
 
 ## Cell notes
 
