@@ -320,6 +320,30 @@ CORNER`.
 26. **clkgen's early-phase lead 0.49 to 0.50 ns at the slow corners against
     0.2 to 0.4.** *Cause:* gate delays spread 2.3 to 2.5 times across corners.
     Budget open.
+26b. **The lead set by RC into matched gates: 0.244 to 0.354 ns at nine
+    corners (a first cut, not in the cell).** p1 and p1e each a NAND of
+    e1n and e1n through an rppd (23 and 7.3 kohm) into a 1 x 0.6 um NMOS
+    gate capacitance, so the slow ramp's extra gate delay appears in both
+    and cancels; cap_cmim instead spread the lead 1.7 times (wcs R with
+    wcs C move the same way as slow gates), an RC into one gate gave 0.45
+    to 0.86 ns. Bench clkgen, scratch: non-overlap and edges kept, pcmp
+    still after p1's fall, 2.8 to 5.1 uA more; trim at typ code 7, gain
+    1.991984. Not in the cell yet: its job run at slow_hot settled in
+    8.627 ns against 8.111, and the cause was found outside the clkgen
+    (item 42).
+42. **The settling figure depends on the conversion before the step.** In
+    the job bench's level list -0.100 V, exactly a threshold, comes just
+    before the +0.4 V step; with the clkgen of item 26b it decided D = 0
+    where the present clkgen decides D = -1. With that decision forced
+    (scratch copy of the job bench at slow_hot, code 12) the +0.4 V step
+    settled in 7.84 ns after D = -1 with the clkgen of item 26b and in
+    8.57 ns after D = 0 with the present one; the -0.4 V step, after the
+    same code in both, moved only 8.111 to 8.180 ns. *Cause:* between p1's fall and
+    p2's rise the open-loop output drifts with the sign of the previous
+    residue (-43 against +53 mV, with the same -9.6 mV on the top plates):
+    p1's output short does not clear the amplifier. *Not fixed:* the
+    settling row is read after one history only; next, the short's
+    strength or timing, and a settling figure taken over both histories.
 
 24b. **bootsw isolation as one transmission gate driven by logic:** g - n1
     reached 1.41 V at slow_cold (limit 1.22 V). *Cause:* the gate-discharge
