@@ -355,8 +355,7 @@ the kit's draws than with as = 0 (Design failures, item 30).
   50 MHz (Design failures, item 11).
 - **Stress.** Every drain-source, gate-source and gate-drain voltage stays
   within vdd apart from edge glitches (bench bootsw: vstress_max_v against
-  a kit inverter's own, vstress_inv_v: below it at four corners, 0.9 mV
-  above it at fast_hot, 1.36848 against 1.36756 V, run BSW_FH: `signoff
+  a kit inverter's own, vstress_inv_v; at fast_hot 0.9 mV above it, 1.36848 against 1.36756 V, run BSW_FH: `signoff
   sim signoff/mdac.toml bootsw --corner fast_hot --samples 0` on commit
   0a7003a; the device is misp1, gate to its well). The three boosted NMOS (msw, min,
   mkick2) see gate-to-bulk in + vgs while on; their inverted channel
