@@ -8,13 +8,13 @@ import pytest
 from trim.bench import BenchError, read_states
 
 
-def raw(path, names, rows, header_extra=""):
+def raw(path, names, rows):
     """An ngspice-style binary raw file: names (name, type), rows of values."""
     head = ["Title: test", "Date: today", "Plotname: Transient Analysis",
             "Flags: real", f"No. Variables: {len(names)}",
             f"No. Points: {len(rows)}", "Variables:"]
     head += [f"\t{k}\t{n}\t{t}" for k, (n, t) in enumerate(names)]
-    text = "\n".join(head) + "\n" + header_extra + "Binary:\n"
+    text = "\n".join(head) + "\nBinary:\n"
     body = b"".join(struct.pack(f"<{len(r)}d", *r) for r in rows)
     path.write_bytes(text.encode() + body)
     return path

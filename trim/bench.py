@@ -336,7 +336,8 @@ RETRY_OPTIONS = ".option reltol=1e-4"
 def simulate(schedule, folder, name, extra_save=(), step=STEP_TRIM, state_at=()):
     """One transient; repeated once with tighter settings if it stops early.
     Returns (wave, log, fingerprint). state_at: times at which the stage's
-    whole state is read (wave.state[t]: node -> V, DUT_NODES only)."""
+    whole state is read (wave.state[t]: node -> V of the stage under
+    test, read_states)."""
     try:
         return _simulate(schedule, folder, name, extra_save, step, None, state_at)
     except BenchError as first:
