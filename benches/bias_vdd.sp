@@ -1,9 +1,10 @@
 niala-mdac bias_vdd: output currents of the bias block against vdd, plain diode beside it
 * ---------------------------------------------------------------------------
-* bias_vdd: output currents of the cascoded bias block at vdd = 1.08, 1.2
-* and 1.32 V (stepped with alter at the run's process and temperature),
-* beside the plain-diode block it replaces (bias_plain, below)
+* bias_vdd: output currents of the cascoded bias block against vdd
 * ---------------------------------------------------------------------------
+* Output currents at vdd = 1.08, 1.2 and 1.32 V (stepped with alter at the
+* run's process and temperature), beside the plain-diode block it replaces
+* (bias_plain, below).
 * Each block has its own supply and its own 20 uA bench current. Output
 * currents, each read from a device at the amplifier's own bias:
 *   i_pair   replica of the input pair (80/0.4 um, 20 fingers), gate on vbn,
@@ -36,10 +37,10 @@ niala-mdac bias_vdd: output currents of the bias block against vdd, plain diode 
 * --- parameters ------------------------------------------------------------
 .param vdrain=0.6 itap=12.5u
 
-* --- plain-diode block, bench-local copy of the replaced one ---------------
+* --- DUT: plain-diode block, bench-local copy of the replaced one ----------
 .subckt bias_plain ibias vbn vcn vcnc vcm vdd vss
 XMD   ibias vbn   vss vss sg13_lv_nmos w=4u   l=0.4u
-XRF   ibias vbn   vss rppd          w=0.5u l=9.3u
+XRF   ibias vbn   vss rppd             w=0.5u l=9.3u
 XMM   pd    vbn   vss vss sg13_lv_nmos w=1u   l=0.4u
 XMPD  pd    pd    vdd vdd sg13_lv_pmos w=1u   l=1u
 XMPM  vcn   pd    vdd vdd sg13_lv_pmos w=1u   l=1u
@@ -58,7 +59,7 @@ Ib    vdd   ibias  20u
 Ibp   vddp  ibiasp 20u
 Vdr   dr    0 {vdrain}
 
-* --- DUT -------------------------------------------------------------------
+* --- DUT: the cascoded block and the plain one -----------------------------
 XB    ibias  vbn  vcn  vcnc  vcm  vdd  0 bias
 XP    ibiasp vbnp vcnp vcncp vcmp vddp 0 bias_plain
 
@@ -73,12 +74,12 @@ XTL   tl    tl    vddr vddr sg13_lv_pmos w=5u l=0.4u
 Itl   tl    0     {itap}
 Et    tx    0     tl  0   1
 Vat   tx    ts    0
-XSC   ts    vcnc  nsa 0   sg13_lv_nmos w=1.4u l=0.5u
-XSA   nsa   vcn   0   0   sg13_lv_nmos w=0.8u l=2u
+XSC   ts    vcnc  nsa  0  sg13_lv_nmos w=1.4u l=0.5u
+XSA   nsa   vcn   0    0  sg13_lv_nmos w=0.8u l=2u
 Etp   txp   0     tl  0   1
 Vatp  txp   tsp   0
 XSCP  tsp   vcncp nsap 0  sg13_lv_nmos w=1.4u l=0.5u
-XSAP  nsap  vcnp  0   0   sg13_lv_nmos w=0.8u l=2u
+XSAP  nsap  vcnp  0    0  sg13_lv_nmos w=0.8u l=2u
 
 * --- probes: cascoded pair diode -------------------------------------------
 Vddc  vddc  0 {vdd}

@@ -1,7 +1,6 @@
 niala-mdac bootsw: on-resistance, terminal-pair stress, current, turn-off, hold, charge from a weak input
 * ---------------------------------------------------------------------------
-* bootsw: one bootstrapped switch on its sampling capacitor, fed from the
-* stage's input pin impedance, beside a copy on a weak bias node
+* bootsw: one bootstrapped switch on its sampling capacitor, a weak-input copy
 * ---------------------------------------------------------------------------
 * One bootsw driving its 250 fF cap_cmim sampling capacitor, its input
 * through 25 ohm (the stage's input pin), clocked as by clkgen (50 MHz,
@@ -54,7 +53,7 @@ Iron  0     out pulse(0 20u 55n 0.2n 0.2n 3.3n 20n 8)
 Xdut  in    out clk clkb vdd 0 bootsw
 Xcs   out   0   cap_cmim w=12.91u l=12.91u $ sampling capacitor: 250 fF
 
-* --- weak-input switch: a bias node (0.5 V, 5 kohm, 0.7 pF) into 0.5 pF ----
+* --- DUT: weak-input copy on a bias node (0.5 V, 5 kohm, 0.7 pF) ----------
 Vddw  vddw  0 {vdd}
 Vbias vb    0 0.5
 Rw    vb    inw 5k
@@ -83,7 +82,8 @@ if npts lt 35101
   quit 1
 end
 
-* ---- Ron staircase: dv = v(out) - v(in) at +4.5 ns (no current) and +8.3 ns (20 uA)
+* Ron staircase: dv = v(out) - v(in) at +4.5 ns (no current) and +8.3 ns
+* (20 uA)
 let dv = v(out) - v(in)
 let vgs = v(xdut.g) - v(in)
 let ron = vector(8)
@@ -102,18 +102,18 @@ let ron_flat = 100*(ron_max - ron_min)/ron_min
 echo "Ron per level 0.25..0.95 V (ohm):" $&ron
 echo "main switch vgs per level (V):" $&vgson
 
-* ---- mean supply current over the sine, 205 to 325 ns (6 periods)
+* mean supply current over the sine, 205 to 325 ns (6 periods)
 let ivdd = i(vdd)
 let i_ua = -1e6*mean(ivdd[20500,32500])
 
-* ---- turn-off time: points with vgs above 0.2 V after the off edge, 10 ps each
+* turn-off time: points with vgs above 0.2 V after the off edge, 10 ps each
 let voff = v(xdut.g) - v(in)
 let toff1 = 0.01*201*mean(voff[5930,6130] gt 0.2) - 0.025
 let toff2 = 0.01*201*mean(voff[33930,34130] gt 0.2) - 0.025
 let t_off = 0.5*(toff1 + toff2 + abs(toff1 - toff2))
 echo "turn-off at in = 0.25 V and 0.6 V (ns):" $&toff1 $&toff2
 
-* ---- stress from 10 ns on: per device, max |vgs|, |vgd|, |vds|, |vgb|
+* stress from 10 ns on: per device, max |vgs|, |vgd|, |vds|, |vgb|
 let n_out = v(out)
 let n_g = v(xdut.g)
 let n_in = v(in)
@@ -145,49 +145,49 @@ let smax = 0
 * device    d       g       s       b
 *  msw      out     g       in      vss      boosted gate: gate-bulk reported apart
 *  min      b       g       bi      vss      boosted gate: gate-bulk reported apart
-*  misn1    in      sn      isn     vss    
-*  misn2    isn     clk     bi      vss    
-*  misp1    in      sp      isp     vdd    
-*  misp2    isp     clkb    bi      vdd    
-*  mbi      bi      nb      vss     vss    
-*  msnp1    sn      clk     vdd     vdd    
-*  msnp2    sn      nb      vdd     vdd    
-*  msnn1    sn      clk     snm     vss    
-*  msnn2    snm     nb      vss     vss    
-*  mspp1    spm     nbb     vdd     vdd    
-*  mspp2    sp      clkb    spm     vdd    
-*  mspn1    sp      clkb    vss     vss    
-*  mspn2    sp      nbb     vss     vss    
-*  csn      vss     sn      vss     vss    
-*  csp      vss     sp      vss     vss    
-*  mbbn     nbb     nb      vss     vss    
-*  mbbp     nbb     nb      vdd     vdd    
-*  mbot     b       nb      vss     vss    
-*  mnbp1    nb      clk     vdd     vdd    
-*  mnbp2    nb      n1d     vdd     vdd    
-*  mnbn1    nb      n1d     nbm     vss    
-*  mnbn2    nbm     clk     vss     vss    
-*  md1n     n1x     n1      vss     vss    
-*  md1p     n1x     n1      vdd     vdd    
-*  md3n     n1y     n1x     vss     vss    
-*  md3p     n1y     n1x     vdd     vdd    
-*  md4n     n1z     n1y     vss     vss    
-*  md4p     n1z     n1y     vdd     vdd    
-*  md2n     n1d     n1z     vss     vss    
-*  md2p     n1d     n1z     vdd     vdd    
-*  mchg     t       g       vdd     t      
-*  mtop     g       xg      t       t      
-*  mx       xg      n1      vdd     vdd    
-*  mkick    xg      n1      b       vss    
+*  misn1    in      sn      isn     vss
+*  misn2    isn     clk     bi      vss
+*  misp1    in      sp      isp     vdd
+*  misp2    isp     clkb    bi      vdd
+*  mbi      bi      nb      vss     vss
+*  msnp1    sn      clk     vdd     vdd
+*  msnp2    sn      nb      vdd     vdd
+*  msnn1    sn      clk     snm     vss
+*  msnn2    snm     nb      vss     vss
+*  mspp1    spm     nbb     vdd     vdd
+*  mspp2    sp      clkb    spm     vdd
+*  mspn1    sp      clkb    vss     vss
+*  mspn2    sp      nbb     vss     vss
+*  csn      vss     sn      vss     vss
+*  csp      vss     sp      vss     vss
+*  mbbn     nbb     nb      vss     vss
+*  mbbp     nbb     nb      vdd     vdd
+*  mbot     b       nb      vss     vss
+*  mnbp1    nb      clk     vdd     vdd
+*  mnbp2    nb      n1d     vdd     vdd
+*  mnbn1    nb      n1d     nbm     vss
+*  mnbn2    nbm     clk     vss     vss
+*  md1n     n1x     n1      vss     vss
+*  md1p     n1x     n1      vdd     vdd
+*  md3n     n1y     n1x     vss     vss
+*  md3p     n1y     n1x     vdd     vdd
+*  md4n     n1z     n1y     vss     vss
+*  md4p     n1z     n1y     vdd     vdd
+*  md2n     n1d     n1z     vss     vss
+*  md2p     n1d     n1z     vdd     vdd
+*  mchg     t       g       vdd     t
+*  mtop     g       xg      t       t
+*  mx       xg      n1      vdd     vdd
+*  mkick    xg      n1      b       vss
 *  mkick2   xg      g       b       vss      boosted gate: gate-bulk reported apart
-*  cx       vss     xg      vss     vss    
-*  mdis     g       vdd     n1      vss    
-*  mdan     na      clk     vss     vss    
-*  mdap     na      clk     nam     vdd    
-*  mdap2    nam     vss     vdd     vdd    
-*  mn1n     n1      na      vss     vss    
-*  mn1p     n1      na      vdd     vdd    
-*  mhelp    out     clkb    in      vdd    
+*  cx       vss     xg      vss     vss
+*  mdis     g       vdd     n1      vss
+*  mdan     na      clk     vss     vss
+*  mdap     na      clk     nam     vdd
+*  mdap2    nam     vss     vdd     vdd
+*  mn1n     n1      na      vss     vss
+*  mn1p     n1      na      vdd     vdd
+*  mhelp    out     clkb    in      vdd
 let k = 0
 while k lt 45
   if k = 0
@@ -529,14 +529,14 @@ let sr = 0.5*(sr + vecmax(abs(r1[1000,35100] - n_clk[1000,35100])) + abs(sr - ve
 * gate-bulk of the boosted NMOS (bulk vss): gate-to-channel is their vgs and vgd above
 let gbboost = vecmax(abs(n_g[1000,35100]))
 
-* ---- hold: out from 1 ns after the off edge (its charge injection is over)
+* hold: out from 1 ns after the off edge (its charge injection is over)
 * to just before the next on edge, while in moves +0.2 V and -0.2 V
 let hseg = n_out[34030,34990]
 let hup = vecmax(hseg) - n_out[34030]
 let hdn = n_out[34030] - vecmin(hseg)
 let hold_mv = 1000*0.5*(hup + hdn + abs(hup - hdn))
 
-* ---- weak input: charge per cycle from the 0.5 V source, steps of inw
+* weak input: charge per cycle from the 0.5 V source, steps of inw
 * (vbias's current flows from its + node through it: charge delivered = -i)
 let ib = -i(vbias)
 let q_in = 1e15*20n*mean(ib[24500,34500])

@@ -1,8 +1,9 @@
 niala-mdac cgd: feedback capacitance left at the amplifier's inputs (review F1)
 * ---------------------------------------------------------------------------
-* cgd: Cgd - Cn of ppfamp's inputs, the part of the gate-drain capacitance
-* that the neutralising replicas leave (review F1)
+* cgd: Cgd - Cn at ppfamp's inputs, what the neutralising replicas leave
 * ---------------------------------------------------------------------------
+* The part of the input pair's gate-drain capacitance that the neutralising
+* replicas leave (review F1).
 * Each input's gate-drain capacitance to the output it drives acts as
 * feedback capacitance in parallel with Cf; the neutralising replicas put an
 * equal capacitance to the opposite output. With the inputs held at vbn and

@@ -1,7 +1,6 @@
 niala-mdac clkgen: non-overlap, early-phase lead, strobe skew, complement skew, edges, current
 * ---------------------------------------------------------------------------
-* clkgen: the phase generator on its stage loads, driven by the bench clock
-* through 50 ohm
+* clkgen: the phase generator on its stage loads, clock through 50 ohm
 * ---------------------------------------------------------------------------
 * The bench clock (50 MHz, 50 % duty, 50 ps edges) through 50 ohm (the
 * stage's clock pin); each output with its load in the stage: p1, p1b

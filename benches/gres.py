@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# gres: residual output conductance of the amplifier at each trim code
+# ---------------------------------------------------------------------------
 """gres: the amplifier's residual output conductance at each trim code.
 
 Review F2, a command bench through signoff: the deck of trim/prescan.py

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# headroom: drain-source margins of the amplifier's stacks (review F4)
+# ---------------------------------------------------------------------------
 """headroom: drain-source margins of the amplifier's stacks (review F4).
 
 A command bench through signoff. The amplifier (ppfamp, middle code) with

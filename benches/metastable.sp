@@ -1,8 +1,9 @@
 niala-mdac metastable: reference multiplexer with a comparator left undecided through p2
 * ---------------------------------------------------------------------------
-* metastable: the decode of mdac_sw selects nothing while a comparator is
-* undecided, and follows a late decision only when it comes (review F7)
+* metastable: the decode of mdac_sw with a comparator undecided (review F7)
 * ---------------------------------------------------------------------------
+* The decode selects nothing while a comparator is undecided, and follows a
+* late decision only when it comes.
 * mdac_sw with mdac_caps and the four bootstrapped sampling switches of the
 * stage, driven by bench sources. Clock phases at 50 MHz with clkgen's
 * slow-corner timing at every corner: p1e falls 10.0 ns into the cycle, p1
@@ -82,9 +83,9 @@ XBSP  vinp  bsp p1 p1b vdd 0 bootsw
 XBFP  vinp  bfp p1 p1b vdd 0 bootsw
 XBSN  vinn  bsn p1 p1b vdd 0 bootsw
 XBFN  vinn  bfn p1 p1b vdd 0 bootsw
-XCAP  vxp vxn bsp bsn bfp bfn mdac_caps
-XSW   vxp vxn bsp bsn bfp bfn voutp voutn vrefp vrefn vcm vbn
-+ dh dhb dl dlb dhq dlq p1 p1b p1e p1eb p2 p2b vdd 0 mdac_sw
+XCAP  vxp   vxn bsp bsn bfp bfn mdac_caps
+XSW   vxp   vxn bsp bsn bfp bfn voutp voutn vrefp vrefn vcm vbn
++     dh dhb dl dlb dhq dlq p1 p1b p1e p1eb p2 p2b vdd 0 mdac_sw
 
 * --- control ---------------------------------------------------------------
 .control

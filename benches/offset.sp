@@ -1,7 +1,6 @@
 niala-mdac offset: sacomp input at which the decision flips, minus the ladder's threshold
 * ---------------------------------------------------------------------------
-* offset: untrimmed offset of one sacomp fed by one refladder, through the
-* stage's input and reference pin impedances
+* offset: untrimmed offset of one sacomp fed by one refladder
 * ---------------------------------------------------------------------------
 * Reference 0.4 V about vcm = 0.6 V, each pin through 10 ohm with 20 pF to
 * ground (the stage's reference pins, as the two-stage bench drives them);

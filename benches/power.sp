@@ -1,7 +1,6 @@
 niala-mdac power: supply current of the stage at the middle trim code
 * ---------------------------------------------------------------------------
-* power: mean supply current of the stage in the two-stage bench, with the
-* driver's source impedances
+* power: mean supply current of the stage in the two-stage bench
 * ---------------------------------------------------------------------------
 * The stage under test and its load (a copy on the inverted clock, its
 * outputs loaded by 0.6 pF each) on separate supplies (review F5).
@@ -50,7 +49,7 @@ Vlt1  lt1    0 0
 Vlt2  lt2    0 0
 Vlt3  lt3    0 {vdd}
 
-* --- driver impedances -----------------------------------------------------
+* --- sources: driver impedances --------------------------------------------
 Rinp  vinp_s  vinp  25               $ input, each side
 Rinn  vinn_s  vinn  25
 Rrp   vrefp_s vrefp 10               $ references, each side

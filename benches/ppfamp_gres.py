@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# ppfamp_gres: largest g_res step of the drawn amplifier, against gm/500
+# ---------------------------------------------------------------------------
 """ppfamp_gres: largest step of the residual output conductance between
 adjacent trim codes of the amplifier alone, against gm/500.
 

@@ -1,7 +1,6 @@
 niala-mdac sacomp_speed: decision time at 1 mV and 0.4 V overdrive, mean supply current at 50 MHz
 * ---------------------------------------------------------------------------
-* sacomp_speed: decision time and supply current of sacomp at three common
-* modes, through the stage's input and reference pin impedances
+* sacomp_speed: decision time and supply current of sacomp, three common modes
 * ---------------------------------------------------------------------------
 * Three +0.1 V comparators, each fed by its own refladder (Vref = 0.4 V)
 * around vcm = 0.45, 0.60 and 0.75 V: the window's ends and middle. Each

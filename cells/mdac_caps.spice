@@ -1,4 +1,6 @@
+* ---------------------------------------------------------------------------
 * mdac_caps: sampling and feedback capacitors of the flip-around MDAC
+* ---------------------------------------------------------------------------
 *
 * Ports: vxp vxn bsp bsn bfp bfn
 *   vxp/vxn: top plates (amplifier inputs); bsp/bsn: Cs bottom plates (input
@@ -28,22 +30,22 @@
 * netlist: the edge units see the same plates as the inner ones, held at a
 * quiet node that needs no port.
 .subckt mdac_caps vxp vxn bsp bsn bfp bfn
-* Cs, p side: rows 0..3 at columns 0, 3, 2, 1
+* --- Cs, p side: rows 0..3 at columns 0, 3, 2, 1 ---------------------------
 XCSP0 vxp bsp cap_cmim w=6.4u l=6.4u   $ corner unit
 XCSP1 vxp bsp cap_cmim w=6.4u l=6.4u   $ edge unit
 XCSP2 vxp bsp cap_cmim w=6.4u l=6.4u   $ inner unit
 XCSP3 vxp bsp cap_cmim w=6.4u l=6.4u   $ edge unit
-* Cf, p side: rows 0..3 at columns 3, 0, 1, 2
+* --- Cf, p side: rows 0..3 at columns 3, 0, 1, 2 ---------------------------
 XCFP0 vxp bfp cap_cmim w=6.4u l=6.4u   $ corner unit
 XCFP1 vxp bfp cap_cmim w=6.4u l=6.4u   $ edge unit
 XCFP2 vxp bfp cap_cmim w=6.4u l=6.4u   $ inner unit
 XCFP3 vxp bfp cap_cmim w=6.4u l=6.4u   $ edge unit
-* Cs, n side: rows 0..3 at columns 2, 1, 0, 3
+* --- Cs, n side: rows 0..3 at columns 2, 1, 0, 3 ---------------------------
 XCSN0 vxn bsn cap_cmim w=6.4u l=6.4u   $ edge unit
 XCSN1 vxn bsn cap_cmim w=6.4u l=6.4u   $ inner unit
 XCSN2 vxn bsn cap_cmim w=6.4u l=6.4u   $ edge unit
 XCSN3 vxn bsn cap_cmim w=6.4u l=6.4u   $ corner unit
-* Cf, n side: rows 0..3 at columns 1, 2, 3, 0
+* --- Cf, n side: rows 0..3 at columns 1, 2, 3, 0 ---------------------------
 XCFN0 vxn bfn cap_cmim w=6.4u l=6.4u   $ edge unit
 XCFN1 vxn bfn cap_cmim w=6.4u l=6.4u   $ inner unit
 XCFN2 vxn bfn cap_cmim w=6.4u l=6.4u   $ edge unit

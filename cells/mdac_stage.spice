@@ -20,7 +20,7 @@
 XBIAS ibias vbn vcn vcnc vcm vdd vss bias
 XCLK  clk p1 p1b p1e p1eb p2 p2b pcmp vdd vss clkgen
 XLAD  vrefp vrefn thp thn vss refladder
-* --- sub-ADC: +0.1 V comparator (thp/thn), -0.1 V (swapped) ---------------
+* --- sub-ADC: +0.1 V comparator (thp/thn), -0.1 V (swapped) ----------------
 XCH   vinp vinn thp thn pcmp dhr dhb vdd vss sacomp
 XCL   vinp vinn thn thp pcmp dlr dlb vdd vss sacomp
 * --- sampling: bootstrapped switches onto the four bottom plates in p1 -----

@@ -1,6 +1,6 @@
-#==============================================================================
-# gds_fix.py  rhigh layers that Magic leaves out of its GDS: nSD and EXTBlock
-#==============================================================================
+# ---------------------------------------------------------------------------
+# gds_fix: nSD and EXTBlock of rhigh, which Magic leaves out of its GDS
+# ---------------------------------------------------------------------------
 # klayout -b -r layout/gds_fix.py -rd gds=build/layout/ppfamp.gds  (in place)
 #
 # Magic writes an rhigh with pSD but without nSD (7/0) and EXTBlock (111/0).

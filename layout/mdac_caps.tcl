@@ -1,6 +1,6 @@
-# ============================================================================
-# mdac_caps.tcl  capacitor pair of the flip-around MDAC, drawn in Magic
-# ============================================================================
+# ---------------------------------------------------------------------------
+# mdac_caps: capacitor pair of the flip-around MDAC, drawn in Magic
+# ---------------------------------------------------------------------------
 # 16 cap_cmim units of 6.4 um (cells/mdac_caps.spice) on a 4 x 4
 # common-centroid grid, a ring of 20 dummy units, top plates on TopMetal2,
 # bottom plates on Metal4 tracks and Metal3 trunks. Origin at the grid's
@@ -12,7 +12,7 @@
 # Where a bottom-plate track must cross the centre line its mirror twin
 # runs on another track of the same row, under the same plates.
 
-# --- set-up -------------------------------------------------------------------
+# --- set-up ----------------------------------------------------------------
 # no GDS is left from an earlier run if this one stops on an error
 file delete -force mdac_caps.gds
 cellname rename (UNNAMED) mdac_caps
@@ -37,7 +37,7 @@ proc pin {name layer x0 y0 x1 y1} {
     port make
 }
 
-# --- grid ---------------------------------------------------------------------
+# --- grid ------------------------------------------------------------------
 set P  9.0          ;# unit pitch: 7.6 um of Metal5 plate, 1.4 um channel
 set Y1 5.8          ;# rows 1 and 2 at +-5.8 um: a 4 um middle channel for the TopMetal1 bridges of vxn
 set XS {-13.5 -4.5 4.5 13.5}
@@ -56,7 +56,7 @@ set TRACK(3) {A -0.8 B -0.8 C  0.8 D 0.8}
 set YB -28.6        ;# bottom edge: vxp, bsp, bfp
 set YT  28.6        ;# top edge: vxn, bsn, bfn
 
-# --- units --------------------------------------------------------------------
+# --- units -----------------------------------------------------------------
 # each: TopVia2 at the centre of its top plate; a Metal5 tab below the
 # plate, its Via4 0.85 um from the MIM (Magic's MIM.i: 0.81); Via3 to a Metal3
 # stub up to the unit's Metal4 track, which runs to the net's trunk
@@ -80,7 +80,7 @@ for {set r 0} {$r < 4} {incr r} {
     }
 }
 
-# --- bottom plates: Metal3 trunks ---------------------------------------------
+# --- bottom plates: Metal3 trunks ------------------------------------------
 # p-side trunks from the top row's track to the bottom edge, n-side ones
 # from the top edge to the bottom row's track
 foreach k {A B} {
@@ -92,7 +92,7 @@ foreach k {C D} {
     rect m3 [expr {$XT($k)-0.15}] $y [expr {$XT($k)+0.15}] $YT
 }
 
-# --- top plates: TopMetal2 ----------------------------------------------------
+# --- top plates: TopMetal2 -------------------------------------------------
 # (coordinates for P = 9, Y1 = 5.8; rect2 lines name their left half)
 # vxp: the pairs of columns 0 and 3 (rows 0, 1), the block of columns 1, 2
 # (rows 2, 3), a bridge down each channel at x = +-9 from row 1 to row 2,
@@ -114,7 +114,7 @@ rect2 m6 -14.45 -0.95 -3.55  0.95   ;# bridge on TopMetal1: 1.85 um from the pla
 rect2 via6 -14.45 -0.95 -12.55 0.95
 rect2 via6  -5.45 -0.95  -3.55 0.95
 
-# --- dummy ring ---------------------------------------------------------------
+# --- dummy ring ------------------------------------------------------------
 # both plates of every dummy on the substrate: a quiet node that needs no
 # port, and LVS drops the shorted dummies. Top plates join on TopMetal2,
 # bottom plates on a Metal5 band; a Metal1-to-TopMetal2 stack on a ptap at
@@ -146,7 +146,7 @@ foreach x {-22.5 22.5} {
     rect ptapc [expr {$x-0.5}] -0.5 [expr {$x+0.5}] 0.5
 }
 
-# --- ports --------------------------------------------------------------------
+# --- ports -----------------------------------------------------------------
 pin vxp m7 -1.0 $YB 1.0 [expr {$YB+2}]
 pin vxn m7 -1.0 [expr {$YT-2}] 1.0 $YT
 pin bsp m3 [expr {$XT(A)-0.15}] $YB [expr {$XT(A)+0.15}] [expr {$YB+0.5}]
@@ -154,7 +154,7 @@ pin bsn m3 [expr {$XT(C)-0.15}] [expr {$YT-0.5}] [expr {$XT(C)+0.15}] $YT
 pin bfp m3 [expr {$XT(B)-0.15}] $YB [expr {$XT(B)+0.15}] [expr {$YB+0.5}]
 pin bfn m3 [expr {$XT(D)-0.15}] [expr {$YT-0.5}] [expr {$XT(D)+0.15}] $YT
 
-# --- output -------------------------------------------------------------------
+# --- output ----------------------------------------------------------------
 select clear
 writeall force
 gds write mdac_caps.gds

@@ -1,7 +1,7 @@
-#==============================================================================
-# ppfamp.tcl  trimmed PPF residue amplifier (cells/ppfamp.spice): layout from
-#             the kit's device generators, in Magic Tcl
-#==============================================================================
+# ---------------------------------------------------------------------------
+# ppfamp: trimmed PPF residue amplifier, drawn in Magic
+# ---------------------------------------------------------------------------
+# The layout of cells/ppfamp.spice from the kit's device generators.
 # make layout runs it in build/layout: magic -dnull -noconsole -rcfile
 # <kit magicrc> layout/ppfamp.tcl; it writes ppfamp.mag and ppfamp.gds there,
 # and layout/gds_fix.py then adds the rhigh layers that Magic leaves out.
@@ -12,9 +12,8 @@
 #                    rsil divider   | rhigh trim row
 #                                   | trim gates, inverters, tap currents
 
-#------------------------------------------------------------------------------
-# sizes (cells/ppfamp.spice): a re-size is an edit here and a rerun
-#------------------------------------------------------------------------------
+# --- sizes (cells/ppfamp.spice) --------------------------------------------
+# a re-size is an edit here and a rerun
 set W_IN   80.0            ;# XM1 XM2 input pair, total w (um)
 set NF_IN  20              ;#   fingers
 set L_IN   0.4
@@ -43,9 +42,7 @@ set W_US   2.6             ;# XUA XUB tap sources
 set L_US   2.0
 set C_SQ   8.6             ;# XCAP XCAN, side of the square
 
-#------------------------------------------------------------------------------
-# drawing choices
-#------------------------------------------------------------------------------
+# --- drawing choices -------------------------------------------------------
 set NFU    2               ;# fingers of a matched unit (pair, replicas, loads)
 set GAP    0.34            ;# between matched units, on diffusion (Act.b 0.21)
 set NWX    0.31            ;# n-well of the PMOS generator past its diffusion
@@ -57,9 +54,7 @@ set RT_ORDER {3 2 3 2 3 3 1 0 1 3 3 2 3 2 3}  ;# trim bit of each rhigh unit, sy
 set TRK    0.7             ;# M3 track pitch in the channels (0.4 wide)
 set GBUS   1.05            ;# gate bus past the pads: ta-tb 2.7 fF (3.8 at 0.06)
 
-#------------------------------------------------------------------------------
-# derived counts
-#------------------------------------------------------------------------------
+# --- derived counts --------------------------------------------------------
 proc unitcount {nf what} {
     global NFU
     if {$nf % (2*$NFU) != 0} {
@@ -88,9 +83,7 @@ foreach b {0 1 2 3} {
     }
 }
 
-#------------------------------------------------------------------------------
-# utilities (um, snapped to the 5 nm grid)
-#------------------------------------------------------------------------------
+# --- utilities (um, snapped to the 5 nm grid) ------------------------------
 proc g {v} { expr {round($v*200.0)/200.0} }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -232,11 +225,10 @@ proc interleave {counts} {
 # palindrome: the left half as given, the right half its mirror image
 proc centroid {half} { concat $half [lreverse $half] }
 
-#------------------------------------------------------------------------------
-# matched MOS row: units of NFU fingers side by side, GAP apart on diffusion
-# (PMOS wells overlap), a dummy at each end. spec(tag) = {w l topc botc};
-# returns the unit names in order
-#------------------------------------------------------------------------------
+# --- matched MOS row -------------------------------------------------------
+# units of NFU fingers side by side, GAP apart on diffusion (PMOS wells
+# overlap), a dummy at each end. spec(tag) = {w l topc botc}; returns the
+# unit names in order
 proc mrow {dev pfx x yc order specname {ic -1} {gapc 0}} {
     global D GAP NFU NWX
     set ov [expr {$dev eq "sg13_lv_pmos" ? 2*$NWX : 0.0}]
@@ -314,17 +306,14 @@ proc mrow_dummy {n} {
     rect m1 $x1 [expr {$yc + $w/2.0 - 0.3}] $x2 [expr {$D($n,yg) + 0.105}]
 }
 
-#------------------------------------------------------------------------------
-# start
-#------------------------------------------------------------------------------
+# --- start -----------------------------------------------------------------
 units microns
 snap internal
 cellname rename (UNNAMED) ppfamp
 
-#------------------------------------------------------------------------------
-# rsil divider: RA (P: outp-ta, N: outn-tb) in NA segments each, R2 (M: ta-tb)
-# in N2, interleaved P N ... | M ... | ... N P, a dummy at each end
-#------------------------------------------------------------------------------
+# --- rsil divider ----------------------------------------------------------
+# RA (P: outp-ta, N: outn-tb) in NA segments each, R2 (M: ta-tb) in N2,
+# interleaved P N ... | M ... | ... N P, a dummy at each end
 set seq {X}
 for {set i 1} {$i <= $NA/2} {incr i} { lappend seq P$i N$i }
 for {set i 1} {$i <= $N2} {incr i} { lappend seq M$i }
@@ -414,10 +403,9 @@ stack 3 4 $RX(N$NA) $yTB
 vw m1 $RX(M$N2) [rend M$N2 t] $yTB 0.3
 stack 1 4 $RX(M$N2) $yTB
 
-#------------------------------------------------------------------------------
-# rhigh trim row, top-aligned with the divider; ta bus over the tops (M2),
-# bit buses s0..s3 under the bottoms (M2), units reach them on Metal1
-#------------------------------------------------------------------------------
+# --- rhigh trim row --------------------------------------------------------
+# top-aligned with the divider; ta bus over the tops (M2), bit buses
+# s0..s3 under the bottoms (M2), units reach them on Metal1
 set xt0 [expr {$xrr + 0.25 + 2.75}]
 set tseq [concat X $RT_ORDER X]
 set j 0
@@ -452,9 +440,8 @@ for {set b 0} {$b < 4} {incr b} {
     set XS2($b) $xs2
 }
 
-#------------------------------------------------------------------------------
-# substrate ties of the two resistor rows (vertical), dummies on them
-#------------------------------------------------------------------------------
+# --- substrate ties --------------------------------------------------------
+# of the two resistor rows (vertical), dummies on them
 set xs_l [expr {$xr0 - 1.5}]
 set xs_m [expr {($xrr + $xtl)/2.0}]
 set xs_r [expr {$xtr + 1.5 - 0.25}]
@@ -477,10 +464,9 @@ foreach j [list 0 [expr {$NT-1}]] {
     }
 }
 
-#------------------------------------------------------------------------------
-# N row: input pair A (XM1) B (XM2), replicas C (XMN1) D (XMN2), centroid;
-# gates inp over (A C), inn under (B D); lines outp, vss, outn (M3)
-#------------------------------------------------------------------------------
+# --- N row -----------------------------------------------------------------
+# input pair A (XM1) B (XM2), replicas C (XMN1) D (XMN2), centroid; gates
+# inp over (A C), inn under (B D); lines outp, vss, outn (M3)
 set wfi [fingerw $W_IN $NF_IN "input pair"]
 set wfn [fingerw $W_NT $NF_NT "replicas"]
 set nspec(A) [list $wfi $L_IN 1 0]
@@ -526,10 +512,9 @@ foreach xe [list [expr {$xNl - 1.1}] [expr {$xNr + 1.1}]] {
     via 2 $xe $nline(vss)
 }
 
-#------------------------------------------------------------------------------
-# P row: loads A (XMP1, gate tb, over) B (XMP2, gate ta, under); lines outp,
-# vdd, outn (M3); n-well with ties above and below
-#------------------------------------------------------------------------------
+# --- P row -----------------------------------------------------------------
+# loads A (XMP1, gate tb, over) B (XMP2, gate ta, under); lines outp, vdd,
+# outn (M3); n-well with ties above and below
 set wfl [fingerw $W_LD $NF_LD "loads"]
 set pspec(A) [list $wfl $L_LD 1 0]
 set pspec(B) [list $wfl $L_LD 0 1]
@@ -565,14 +550,13 @@ foreach xe [list [expr {$xPl - 1.1}] [expr {$xPr + 1.1}]] {
     via 2 $xe $pline(vdd)
 }
 
-#------------------------------------------------------------------------------
-# trim gates, inverters and tap currents under the rhigh row.
+# --- trim gates, inverters and tap currents --------------------------------
+# under the rhigh row.
 #   rows: NMOS at ycSN (gate pads under), PMOS at ycSP (gate pads over);
 #   channels of M3 tracks: gates under the NMOS row, gates over the PMOS
 #   row, S/D between the rows in three groups: the gates' s<b> and tb next
 #   to each row (short stripes, little s-tb coupling), the rest between;
 #   M4 joins the channels and the groups
-#------------------------------------------------------------------------------
 set sd_nets {tb s3 s2 s1 s0  vss nta ntb t0b t1b t2b t3b ta vdd  s0p s1p s2p s3p tbp}
 set gn_nets {t0b t1b t2b t3b t0 t1 t2 t3 vcn vcnc}
 set gp_nets {t0 t1 t2 t3 vcn}
@@ -731,9 +715,7 @@ join4 $xv [list $ygn(vcn) $ygp(vcn)]
 lappend gnall(vcn) $xv
 lappend gpall(vcn) $xv
 
-#------------------------------------------------------------------------------
-# wiring between the blocks
-#------------------------------------------------------------------------------
+# --- wiring between the blocks ---------------------------------------------
 # global M4 verticals: tb down the gap between the resistor rows, ta down
 # the right of the rhigh row (apart: the two taps couple little), vss and
 # vdd at the right edge, past the rows' ends
@@ -827,13 +809,12 @@ foreach {xv x1 x2 yb} [list $xTA $pc1 $pc2 $ypbb $xTB $pb1 $pb2 $ypbt] {
     stack 2 5 $xv $yb
 }
 
-#------------------------------------------------------------------------------
-# compensation caps above the P row, each centred on its tap's vertical and
-# so mirrored about the axis between ta and tb: XCAN (tb-outn) on the left,
-# XCAP (ta-outp) on the right. C1 (top plate, TopMetal1) straight down,
-# TopVia1 to the end of the vertical; C2 (bottom plate, Metal5) by a tab on
-# its inner side down across both output lines, a via stack on its own
-#------------------------------------------------------------------------------
+# --- compensation caps -----------------------------------------------------
+# above the P row, each centred on its tap's vertical and so mirrored
+# about the axis between ta and tb: XCAN (tb-outn) on the left, XCAP
+# (ta-outp) on the right. C1 (top plate, TopMetal1) straight down, TopVia1
+# to the end of the vertical; C2 (bottom plate, Metal5) by a tab on its
+# inner side down across both output lines, a via stack on its own
 set cw  [expr {$C_SQ + 1.2}]                  ;# Metal5 plate
 if {$xTA - $xTB < $cw + 1.0} { error "caps: the tap verticals are too close for two plates" }
 set yc0 [expr {$ytP1 + 3.2}]
@@ -855,9 +836,7 @@ via 4 $xTB $yTB
 vw m5 $xTA $yTA $ydn 0.4
 vw m5 $xTB $yTB $ydn 0.4
 
-#------------------------------------------------------------------------------
-# ports
-#------------------------------------------------------------------------------
+# --- ports -----------------------------------------------------------------
 # the inputs on their buses (Metal2), at the buses' left ends: no wire of
 # theirs runs beside an output line
 pin inp m2 [expr {$nb1 + 0.2}] $ynbt
@@ -874,9 +853,7 @@ foreach net {t0 t1 t2 t3 vcn vcnc} {
 pin vdd m4 $xVDD $pline(vdd)
 pin vss m4 $xVSS $nline(vss)
 
-#------------------------------------------------------------------------------
-# write
-#------------------------------------------------------------------------------
+# --- write -----------------------------------------------------------------
 select top cell
 writeall force
 gds write ppfamp.gds

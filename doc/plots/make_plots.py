@@ -1,4 +1,7 @@
-"""Generator of the PNG plots in docs/plots (make plots).
+# ---------------------------------------------------------------------------
+# make_plots: generator of the PNG plots of the Datasheet's curves
+# ---------------------------------------------------------------------------
+"""Generator of the PNG plots in doc/plots (make plots).
 
 Reads the run folders that `signoff sim` or `signoff run` left in build/
 and draws:
@@ -9,7 +12,7 @@ and draws:
                and case 4)
 A missing input file stops the generator with an error (no plot is left
 half drawn or skipped).
-Usage: python3 docs/plots/make_plots.py RUN_FOLDER [GRES_FOLDER]
+Usage: python3 doc/plots/make_plots.py RUN_FOLDER [GRES_FOLDER]
   RUN_FOLDER: a signoff run (build/signoff/mdac), for trim and job;
   GRES_FOLDER: the folder of bench gres at the five corners, if not the
   same (signoff run does not run gres, as no row uses it; make review does:
@@ -28,7 +31,7 @@ import numpy as np  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-sys.path.insert(0, os.path.join(ROOT, "docs"))
+sys.path.insert(0, os.path.join(ROOT, "doc"))
 from results_table import log_figures  # noqa: E402
 OUT = os.path.dirname(os.path.abspath(__file__))
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]

@@ -1,4 +1,7 @@
-"""Generator of the results tables in README.md (Results).
+# ---------------------------------------------------------------------------
+# results_table: generator of the Datasheet's result tables
+# ---------------------------------------------------------------------------
+"""Generator of the result tables of the Datasheet (sections 4 to 9).
 
 Reads signoff run folders and prints Markdown:
   1. the specification's rows as signoff judged them, from the first
@@ -12,7 +15,7 @@ Reads signoff run folders and prints Markdown:
 A bench not run at a corner shows "not run"; a log without the figure
 shows "not printed". A missing values.csv stops the generator.
 
-Usage: python3 docs/results_table.py SIGNOFF_RUN [SIM_RUN ...] > table.md
+Usage: python3 doc/results_table.py SIGNOFF_RUN [SIM_RUN ...] > table.md
 """
 
 import csv
@@ -25,7 +28,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
-# (bench, figure) in the order the README shows them, with a short label
+# (bench, figure) in the order the Datasheet shows them, with a short label
 FIGURES = [
     ("job", "recon_err_lsb", "job: reconstruction error (LSB of 8 bits)"),
     ("job", "t_settle_ns", "job: settling of the +-0.4 V steps (ns)"),

@@ -1,7 +1,10 @@
+# ---------------------------------------------------------------------------
+# layout_png: generator of a small PNG of a drawn cell
+# ---------------------------------------------------------------------------
 """Generator of a small PNG of a drawn cell: one GDS cell, all levels, in the
 kit's KLayout colours (KLayout's Python module).
 
-Usage: $PYTHON_EXE docs/plots/layout_png.py GDS CELL OUT.png [WIDTH_PX]
+Usage: $PYTHON_EXE doc/plots/layout_png.py GDS CELL OUT.png [WIDTH_PX]
   GDS:   the layout, e.g. build/layout/mdac_caps.gds (make layout)
   CELL:  the cell to draw (the GDS's top cell for a drawn block)
   WIDTH: the image's width in pixels (default 800); the height follows the

@@ -70,8 +70,8 @@ CORNER`.
    (1360 ohm/sq, 52 um a unit for about the same resistance: a fifth of
    the area and of the stub's time constant); the
    same short bench gave 6.40 ns with a 48 um unit (attempt 2), and the
-   job bench at slow_hot with the 52 um unit 6.09 ns (run CI2 of the
-   README's results). rhigh's corner spread (1020 to 1700 ohm/sq) and
+   job bench at slow_hot with the 52 um unit 6.09 ns (run CI2). rhigh's
+   corner spread (1020 to 1700 ohm/sq) and
    tempco (-2300 ppm/K) widen the step at fast_hot: the 48 um unit gave a
    largest step of 7.13 uS against gm/500 = 6.88 uS (bench gres, scratch
    copy of the cells), so the unit is 52 um: 6.61 uS (REVIEW1).
@@ -542,3 +542,11 @@ CORNER`.
 40. **`klayout -b` exits 0 when a script raises SystemExit,** so its exit
     status does not show a failed fix-up of the GDS. *Fix:* the fix-up
     script exits 1 itself.
+
+## Logic (mdac_ctrl)
+
+43. **The stock power grid did not fit a 40 um core** (PDN-0185 in the
+    flow's floorplan: insufficient width for the TopMetal1 straps, offset
+    13.6 um, total strap width 40 um). *Cause:* the platform's grid is drawn
+    for larger blocks; six flip-flops need only about 340 um2. *Fix:* a 60 um
+    core in a 100 um die (flow/config.mk); the routed design is clean.

@@ -1,0 +1,369 @@
+# niala-mdac datasheet
+
+1.5-bit first stage of an 8-bit, 50 MS/s pipelined ADC on IHP SG13G2.
+
+Every figure below names the run that made it (section 14). Unless a table
+says otherwise, a figure is on the extracted core: mdac_caps and ppfamp
+from their layouts, the other cells as schematics.
+
+## 1 Description
+
+niala-mdac is the first stage of an 8-bit, 50 MS/s pipelined ADC on IHP
+SG13G2: a 1.5-bit flip-around MDAC whose residue amplifier is a trimmed
+partial positive feedback (PPF) amplifier, with bootstrapped sampling, a
+StrongARM sub-ADC, a reference multiplexer decoded by sg13g2 standard
+cells, a bias block and a foreground trim procedure in Python. Every block
+is a hand-written SPICE subcircuit on sg13_lv MOS at 1.2 V.
+
+The whole stage works at transistor level and is trimmed at each corner,
+with its core (the amplifier with its trim resistors, and the capacitor
+pair) drawn in Magic from the kit's device generators and simulated from
+its extraction. The real-number model and the logic through OpenROAD are
+not built yet (sections 11 and 12).
+
+### Block diagram
+
+The diagram shows the blocks of the stage and the nets between them.
+
+```
+            vrefp vrefn                       vcm (held common mode, output)
+               |    |                          ^
+               v    v                          |
+ vinp --+--> [refladder] thp,thn --> [sacomp +0.1] --dh/dhb--+
+        |                      \---> [sacomp -0.1] --dl/dlb--+--> [mdac_sw decode] --> dh, dl
+        |                                                    |      (valid-gated, held)
+        +--[bootsw x2]--> bsp, bfp --+                       v
+ vinn --+--[bootsw x2]--> bsn, bfn --+--[mdac_caps]--vxp,vxn--[ppfamp]--voutn,voutp --> next stage
+                                     |   Cs = Cf       |    ^   t3..t0     |
+                                     +---[mdac_sw]-----+    |              |
+                                     reference mux (p2),    +--vbn,vcn--[bias]<-- ibias (20 uA)
+                                     top-plate reset (p1e),
+                                     output short, vcm sample (p1)
+ clk --> [clkgen] --> p1 p1b p1e p1eb p2 p2b pcmp
+```
+
+Residue: vres = 2*vin - D*(vrefp - vrefn), D = dh + dl - 1 in {-1, 0, +1}.
+
+## 2 Pins
+
+The pins of the top level, mdac_stage, with their direction and level.
+
+| pin | direction | what | level |
+|---|---|---|---|
+| vinp, vinn | input | differential input, sampled in p1 (clk high) | +-0.4 V differential full scale about vcm |
+| voutp, voutn | output | residue 2*vin - D*(vrefp - vrefn), valid at the end of p2 (clk low); shorted while clk is high | about vcm; drives the input of a copy of the stage |
+| vrefp, vrefn | input | reference, from the bench | 0.4 V differential about vcm |
+| vcm | output | the stage's common mode: the amplifier's shorted outputs sampled in every p1; the driver builds input and references around it | 0.483 to 0.710 V over the five corners (section 16) |
+| ibias | input | bias current from the bench | 20 uA into the pin |
+| clk | input | clock; high selects p1 (sample), low p2 (amplify) | 50 MHz, 0 to vdd |
+| t3, t2, t1, t0 | input | amplifier trim code, binary, t0 the LSB | static, vdd = 1 |
+| dh, dl | output | stage code, held from one decision to the next: dh = vin above +0.1 V, dl = vin above -0.1 V, D = dh + dl - 1 | 0 to vdd |
+| vdd | supply | supply | 1.08 to 1.32 V |
+| vss | supply | ground and substrate | 0 V |
+
+## 3 Operating conditions
+
+The stage is specified at the five corners of the specification; every
+row holds at all five unless it names fewer.
+
+| corner | process | VDD | temperature | res, cap, hbt |
+|---|---|---|---|---|
+| typ | tt | 1.20 V | 27 C | typ |
+| slow_hot | ss | 1.08 V | 85 C | wcs |
+| slow_cold | ss | 1.08 V | -40 C | wcs |
+| fast_cold | ff | 1.32 V | -40 C | bcs |
+| fast_hot | ff | 1.32 V | 85 C | bcs |
+
+The benches drive the stage as follows at every corner.
+
+| condition | value |
+|---|---|
+| clock | 50 MHz, 50 % duty, 50 ps edges, through 50 ohm |
+| bias current | 20 uA |
+| reference | 0.4 V differential about vcm, 10 ohm a side with 20 pF at each pin |
+| input | +-0.4 V differential full scale about vcm, 25 ohm a side |
+| load | the input of a copy of the stage (two-stage bench) |
+| mismatch | fixed seed, 40 samples where a row asks for them |
+
+## 4 Specification rows
+
+Each row of the specification as the sign-off judges it: the limit, the
+value at the worst corner, where it comes from (extracted core, schematic,
+model, logic or flow) and the run that made it.
+
+| row | limit | value | worst corner | source | run | status |
+|---|---|---|---|---|---|---|
+| job | <= 1.0 LSB | 0.6439 LSB | slow_hot | extracted core | CI7 | met |
+| job_typ | <= 1.0 LSB | 0.3363 LSB | typ | extracted core | CI7 | met |
+| gain | 1.984 to 2.016 | 1.984792 (1.9848 to 1.9932 over the corners) | slow_hot | extracted core | CI7, TRIM5 | met |
+| gain_mismatch | >= 0.975 (share of 40 samples) | 1 (40 of 40; gain 1.9901 to 1.9956, codes 4 to 6) | slow_cold, 40 samples | extracted core | CI7, MM40 | met |
+| dc_gain | >= 501.2 V/V | 586.67 V/V | slow_hot | extracted core | CI7, TRIM5 | met |
+| phase_margin | >= 60 deg | 94.75 deg | fast_hot | extracted core | CI7, TRIM5 | met |
+| no_latch | <= 0 | 0 | all | extracted core | CI7, TRIM5 | met |
+| settling | <= 8.0 ns | 8.111 ns | slow_hot | extracted core | CI7 | not met: pending |
+| settling_stretch | <= 6.5 ns (stretch) | 8.111 ns | slow_hot | extracted core | CI7 | not met (stretch) |
+| sndr | >= 46 dB | not measured yet | | model | | pending |
+| sndr_stretch | >= 48 dB (stretch) | not measured yet | | model | | pending |
+| model_gain | <= 0.2 % | not measured yet | | model | | pending |
+| supply_current | <= 1.2 mA | 1.1063 mA | typ | extracted core | CI7, REVIEW2 (power) | met |
+| comp_offset | <= 100 mV (3 sigma of 40 samples) | 29.596 mV (samples -28.5 to +29.6) | typ, 40 samples | schematic (sacomp and refladder; no drawn cell in the bench) | CI7 | met |
+| logic_bench | <= 0 failures | not measured yet | | logic | | pending |
+| logic_reset | <= 0 unknown outputs | not measured yet | | logic | | pending |
+| flow_drc | <= 0 violations | not measured yet | | flow | | pending |
+| flow_setup | >= 0 ns | not measured yet | | flow | | pending |
+| flow_hold | >= 0 ns | not measured yet | | flow | | pending |
+| flow_derate | >= 5 % | not measured yet | | flow | | pending |
+
+The per-corner figures behind the transistor rows follow in sections 5
+to 9; `make results` prints both tables from the run folders.
+
+## 5 Trim codes per corner
+
+The foreground trim picks, at each corner, the valid code whose gain is
+nearest 2 (runs CI7 and TRIM5, which gave the same codes, gains and a0).
+
+| figure | typ | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| trim code chosen | 7 | 12 | 5 | 2 | 7 |
+| interstage gain at the chosen code | 1.992201 | 1.984792 | 1.993180 | 1.993014 | 1.988114 |
+| codes measured | 3 | 3 | 3 | 3 | 3 |
+| transients | 1 | 1 | 1 | 1 | 1 |
+
+The gain at the middle code, code 8 (the trim register's reset value), as
+the specification asks it printed (runs CI7 and TRIM5):
+
+| figure | typ | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| gain at code 8 | 1.995609 | 1.963181 | 1.998397 | 2.013667 | 1.993717 |
+
+With mismatch (40 fixed-seed samples at slow_cold, run MM40) the trim
+chose codes 4 to 6, and every sample's gain lay at 1.9901 to 1.9956.
+
+## 6 Open-loop gain and phase margin
+
+The open-loop gain a0 at the chosen code is the smaller of the signed
+chord over 0 to 0.3 V of residue and the signed small signal at the
+operating point; the phase margin is that of the loop at the chosen code
+and the stage's feedback factor (runs CI7 and TRIM5).
+
+| figure | typ | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| a0, the smaller of the two below (V/V) | 966.64 | 586.67 | 1268.65 | 1106.87 | 632.87 |
+| a0, signed chord (V/V) | 966.64 | 586.67 | 1268.65 | 1106.87 | 632.87 |
+| a0, signed small signal (V/V) | 4286.94 | 1477.93 | 4216.53 | 4241.51 | 1206.91 |
+| gain from the small-signal loop gain | 1.998412 | 1.994842 | 1.998359 | 1.998823 | 1.994073 |
+| compression, 1 - gain/gain_ss (%) | 0.3108 | 0.5038 | 0.2591 | 0.2906 | 0.2989 |
+| phase margin (deg) | 95.11 | 95.23 | 97.09 | 95.27 | 94.75 |
+| loop unity-gain frequency (MHz) | 205.6 | 180.1 | 247.9 | 240.3 | 179.3 |
+| latched after a full-scale kick (1 = yes) | 0 | 0 | 0 | 0 | 0 |
+
+Over the five corners (same runs):
+
+| figure | min | typ | max |
+|---|---|---|---|
+| a0 (V/V) | 586.67 (slow_hot) | 966.64 | 1268.65 (slow_cold) |
+| phase margin (deg) | 94.75 (fast_hot) | 95.11 | 97.09 (slow_cold) |
+| loop unity-gain frequency (MHz) | 179.3 (fast_hot) | 205.6 | 247.9 (slow_cold) |
+
+## 7 Comparator offset
+
+The comparator offset is reported untrimmed: the 1.5-bit redundancy
+absorbs up to Vref/4 = 100 mV. Three sigma of 40 fixed-seed samples of one
+sacomp fed by one refladder at typ (run CI7):
+
+| figure | value | limit |
+|---|---|---|
+| offset, 3 sigma of 40 samples (mV) | 29.596 | <= 100 |
+| offset, lowest and highest sample (mV) | -28.5, +29.6 | |
+
+Without mismatch, the offset bench reads at each corner (run REVIEW2):
+
+| figure | typ | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| offset, nominal (mV) | 0.75 | 0.75 | 0.75 | 0.75 | 0.25 |
+
+## 8 Noise
+
+The figures below are .noise estimates, not transient noise: the amplifier
+at the middle code in its p2 network, 1 kHz to 10 GHz, referred to the
+stage input (divided by the gain 2). The sampled kT/C noise (about 130 uV
+rms differential at 27 C) is not in them (run REVIEW2).
+
+| figure | typ | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| input-referred noise, .noise estimate (uV rms) | 145.59 | 157.12 | 120.76 | 135.665 | 182.297 |
+
+## 9 Supply current
+
+The mean VDD current of the whole stage clocked at 50 MS/s, its 20 uA
+bias current included, the load stage on a supply of its own (run
+REVIEW2, power bench; CI7 judged the row at 1.1063 mA):
+
+| figure | typ | limit |
+|---|---|---|
+| supply current (mA) | 1.10631 | <= 1.2 |
+
+The power bench runs at typ only, as the row asks. The block benches
+give the currents of three blocks over the five corners (run CROSS1, its
+five-corner reference):
+
+| block | figure | min | max |
+|---|---|---|---|
+| bias | current from vdd at 1.32 V, bench current included (uA) | 32.9 | 38.1 |
+| sacomp | mean current of one comparator strobed at 50 MHz, largest of its measured strobes (uA) | 3.75 | 5.97 |
+| clkgen | mean current on the stage's phase loads (uA) | 58.9 | 76.5 |
+
+## 10 Area
+
+The drawn cells and their area (run DRAWN1); the other cells are
+schematics, with no drawn area yet.
+
+| cell | area (um2) | DRC | LVS | further figures |
+|---|---|---|---|---|
+| mdac_caps | 3008.7 | clean | matched | Cs/Cf ratio error 0.00041 % (p) and 0.0045 % (n) against 0.1 %; 88 fF of extracted wiring |
+| ppfamp | 11397 | clean | matched | largest g_res step 0.455 of gm/500 (at most 1); 703 fF of extracted wiring |
+| bias, bootsw, refladder, sacomp, clkgen, mdac_sw | schematic | | | |
+
+## 11 Real-number model
+
+The real-number SystemVerilog model of the stage is not built yet; this
+table takes its figures per corner once it is (sndr_db with an ideal 7-bit
+back end, the model's gain, the transistors' gain and the difference).
+
+| corner | sndr_db | gain | gain_tr | gain_err_pct |
+|---|---|---|---|---|
+| typ | | | | |
+| slow_hot | | | | |
+| slow_cold | | | | |
+| fast_cold | | | | |
+| fast_hot | | | | |
+
+## 12 Logic and flow
+
+The logic (the trim and stage-code registers) and its run through the
+kit's stock OpenROAD flow are not built yet; this table takes their
+figures once they are.
+
+| figure | limit | value | run |
+|---|---|---|---|
+| logic.failures (self-checking bench around the model) | 0 | | |
+| logic.reset_unknowns (Icarus reset test) | 0 | | |
+| flow.route_violations | 0 | | |
+| flow.setup_slack_ns (worst of slow and fast) | >= 0 | | |
+| flow.hold_slack_ns (worst of slow and fast) | >= 0 | | |
+| flow.derate_pct | >= 5 | | |
+
+## 13 Curves
+
+The plots below are drawn by doc/plots/make_plots.py (`make plots`) from
+the run folders, and the layout pictures by doc/plots/layout_png.py from
+the GDS of `make layout`.
+
+Residual output conductance of the amplifier alone per trim code at the
+five corners, against gm/500 (run REVIEW2, bench gres):
+
+![g_res per trim code](plots/gres.png)
+
+Gain, signed chord a0 and signed small-signal a0 per measured code at typ
+(run CI4, bench trim):
+
+![trim at typ](plots/trim_typ.png)
+
+The residue's approach to its long-hold value after the +0.4 V and
+-0.4 V steps at slow_hot (run CI4, bench job):
+
+![settling at slow_hot](plots/settle.png)
+
+The drawn capacitor pair, 16 units on a common-centroid grid in a ring of
+dummies:
+
+![mdac_caps layout](plots/layout_mdac_caps.png)
+
+The drawn amplifier, pair, replicas and loads interdigitated between the
+halves, divider and trim units interleaved:
+
+![ppfamp layout](plots/layout_ppfamp.png)
+
+## 14 Runs
+
+The runs that made the figures above, with their command and commit.
+
+- CI4: `bash .ci/run` on a clean clone of commit 60658fe with an empty
+  HOME, stopped 29 minutes after its start once the crossings sign-off,
+  the five nominal trims and the five job benches had finished; the trim
+  and settling curves of section 13 were drawn from it.
+- CI7: `bash .ci/run` on a clean clone of commit 837834a with an empty
+  HOME, on 8 cores with two or three other ngspice runs beside it:
+  `make test` (75 passed), `make layout`, then the sign-off of every
+  configuration: crossings SIGNOFF OPEN, mdac SIGNOFF OPEN (every failing
+  row pending; the circuit fault caught), mdac_caps and ppfamp SIGNOFF
+  PASS; exit 0, 3601 s in all. Its nominal trims and job benches gave
+  CI4's figures.
+- MM1, MM2, MM40: `signoff sim signoff/mdac.toml trim --corner slow_cold
+  --samples N` on commits 1348766 (MM1, N = 8: 5 trims stopped without a
+  small-signal operating point), 79c1b7a (MM2, N = 8: all 8 trimmed, the
+  small-signal decks started from the transient's state) and 79c1b7a
+  (MM40, N = 40: all 40 trimmed).
+- DRAWN1: `signoff run` of signoff/mdac_caps.toml and signoff/ppfamp.toml
+  on commit 68152ae (both SIGNOFF PASS, as in CI7).
+- REVIEW2: `make review` (`signoff sim signoff/mdac.toml BENCH --samples
+  0` for each bench that no row uses, at the five corners) on commit
+  97748ce.
+- TRIM5: `signoff sim signoff/mdac.toml trim --samples 0` at the five
+  corners on commit 97748ce (the same codes, gains and a0 as CI7).
+- CROSS1: `signoff run -j 2 signoff/crossings.toml` on commit b1d93d0
+  (the same cells as CI7, which gave the same verdict), with the blocks'
+  five-corner references from `signoff sim` of the same benches on the
+  same cells.
+- SP_TYP: `signoff sim -j 1 signoff/mdac.toml trim --corner typ --samples
+  0` on commit f59fd93.
+
+## 15 Bench times
+
+The time each bench takes, from the file times of CI7 on 8 cores, each
+ngspice run on one core with two or three other ngspice runs beside it,
+unless the run column says otherwise.
+
+| bench | time | run |
+|---|---|---|
+| nominal trim (one transient of three codes, two or three small-signal runs, the latch run and the loop gain) | 7.1 to 9.1 minutes a corner | CI7 |
+| nominal trim at typ, alone | 3.5 minutes | SP_TYP |
+| trim of a mismatch sample (no latch run or loop gain) | 3.6 to 10.2 minutes, median 5.8 (27 samples in one transient, 13 in two; each small-signal deck about 3 s) | CI7 |
+| job (its own trim, then 24 conversions) | 20.4 to 21.7 minutes a corner, most of it the 601 ns transient at 0.1 ns | CI7 |
+| power | 4.0 minutes | CI7 |
+| offset | 0.1 to 0.2 minutes a sample, 40 samples | CI7 |
+| circuit fault | 210 s | CI7 |
+| crossings configuration | 185 s of spec | CI7 |
+| the whole .ci/run | 60.0 minutes, against the 30 aimed at (pending, ci_time) | CI7 |
+
+The crossings configuration alone, on two cores (run CROSS1), took 449 s;
+its benches alone with `signoff sim signoff/crossings.toml BENCH
+--samples 0 -j 2`: bias_vdd 1 s, caps_ratio 1 s, ppfamp_gres 8 s, clkgen
+29 s, bootsw 61 s, sacomp_speed 157 s, metastable 179 s.
+
+## 16 Block figures per corner
+
+The block benches that no row uses, at the five corners (run REVIEW2);
+the Design review table gives their findings and budgets.
+
+| figure | typ | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| gres: last code with g_res > 0 | 7 | 12 | 5 | 1 | 7 |
+| gres: largest g_res step (uS) | 4.529 | 4.470 | 2.544 | 4.293 | 6.764 |
+| gres: gm/500 (uS) | 11.976 | 9.829 | 13.083 | 15.037 | 11.069 |
+| cgd: (Cgd - Cn)/Cf (%) | -0.00397784 | 0.0416175 | 0.00223038 | -0.0288847 | -0.000315517 |
+| headroom: output common mode, vcm (V) | 0.5992 | 0.5185 | 0.4829 | 0.6830 | 0.7104 |
+| headroom: NMOS margin at +-0.3 V a side (mV) | 69.8 | 42.7 | 57.2 | 80.9 | 57.9 |
+| headroom: PMOS margin at +-0.3 V a side (mV) | 98.6 | 39.2 | 125.0 | 26.0 | -73.4 |
+| sacomp_speed: decision at 1 mV (ns) | 0.38692 | 0.6358 | 0.78043 | 0.25506 | 0.28049 |
+| bootsw: largest on-resistance (ohm) | 82.495 | 120.028 | 114.749 | 63.6542 | 75.3262 |
+| bootsw: on-resistance flatness (%) | 7.18347 | 8.88218 | 15.9373 | 6.40545 | 9.42672 |
+| clkgen: supply current (uA) | 66.7526 | 58.9317 | 59.1545 | 75.2167 | 76.4606 |
+
+The job bench's own figures per corner (run CI7, the same as CI4's):
+
+| figure | typ | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| job: reconstruction error (LSB of 8 bits) | 0.3363 | 0.6439 | 0.3766 | 0.2478 | 0.4676 |
+| job: settling of the +-0.4 V steps (ns) | 6.884 | 8.111 | 6.433 | 5.343 | 7.084 |
+| job: trim code chosen | 7 | 12 | 5 | 2 | 7 |
