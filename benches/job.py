@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# job: niala-mdac, the whole stage doing its job (command bench)
+# ---------------------------------------------------------------------------
 """job: the whole stage doing its job (a command bench, through signoff).
 
 First the foreground trim at this corner and sample (trim/procedure.py),
@@ -79,6 +82,8 @@ def main():
     steps = [bench.Conversion(0.4, hold=HOLD, code=code),
              bench.Conversion(-0.4, hold=HOLD, code=code)]
     sched = bench.Schedule(convs[:8] + [steps[0]] + convs[8:16] + [steps[1]] + convs[16:])
+    bench.progress(f"job: trim code {code}; converting {len(sched.conversions)} input "
+                   f"levels (mV): " + " ".join(f"{c.vin * 1e3:+.0f}" for c in sched.conversions))
     w, _, _ = bench.simulate(sched, os.path.join(folder, "job"), "job",
                              step=bench.STEP_FINE)
     rows, worst = [], (0.0, None)
@@ -89,6 +94,9 @@ def main():
         rebuilt = (vres + d * bench.VREF) / 2
         err = (rebuilt - c.vin) / LSB
         rows.append((c.vin, d, vres, rebuilt, err))
+        bench.progress(f"job: vin {c.vin * 1e3:+8.2f} mV  D {d:+d}  residue "
+                       f"{vres * 1e3:+8.2f} mV  rebuilt {rebuilt * 1e3:+8.2f} mV  "
+                       f"error {err:+.3f} LSB")
         if abs(err) > abs(worst[0]):
             worst = (err, c.vin)
     ts = [settle_time(w, c)[0] for c in steps]

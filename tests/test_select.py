@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# test_select: niala-mdac, tests of the trim decision on synthetic tables
+# ---------------------------------------------------------------------------
 """Tests of the trim procedure's selection logic on synthetic gain-versus-code tables."""
 
 import dataclasses

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# test_states: niala-mdac, tests of the stage-state reader of the trim bench
+# ---------------------------------------------------------------------------
 """Tests of the reader of a transient's whole state (trim/bench.py,
 read_states) on small binary raw files written here."""
 

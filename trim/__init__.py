@@ -1,1 +1,4 @@
+# ---------------------------------------------------------------------------
+# trim: niala-mdac, the foreground trim procedure
+# ---------------------------------------------------------------------------
 """Foreground trim procedure of the niala-mdac residue amplifier."""

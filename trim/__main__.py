@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# trim/__main__.py: niala-mdac, the trim bench (python3 -m trim)
+# ---------------------------------------------------------------------------
 """The trim bench: `python3 -m trim` through signoff (a command bench).
 
 Runs the foreground trim (trim/procedure.py) at signoff's corner and

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# trim/bench.py: niala-mdac, the two-stage bench, its runner and readers
+# ---------------------------------------------------------------------------
 """The two-stage bench of niala-mdac: netlist, transient deck, runner, readers.
 
 Every simulation of the whole stage that the trim procedure and the job
@@ -33,6 +36,8 @@ level cells/mdac_stage.spice is included here, as the benches include it.
 
 import os
 import subprocess
+import sys
+import time
 from dataclasses import dataclass, field
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -264,18 +269,44 @@ echo FINGERPRINT $&fp
 """
 
 
-def run_ngspice(text, folder, name):
-    """Run one deck in its own folder; return its output."""
+HEARTBEAT = 60           # s between progress lines of a long run
+
+
+def progress(msg):
+    """Progress of the benches, on stderr (the run's log under signoff):
+    '#' lines, never of the form of a figure."""
+    print(f"# {msg}", file=sys.stderr, flush=True)
+
+
+def run_ngspice(text, folder, name, what=None):
+    """Run one deck in its own folder; return its output. what: a short
+    description for the progress lines (start, a heartbeat every HEARTBEAT
+    seconds while it runs, end)."""
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as f:
         f.write(text)
+    log_path = os.path.join(folder, name + ".log")
+    t0 = time.monotonic()
+    tag = (what or "").split(":")[0]
+    if what:
+        progress(f"{what}: started {time.strftime('%H:%M:%S')}")
     # signoff's SPICE_USERINIT_DIR gives ngspice its start-up file (models)
-    r = subprocess.run(["ngspice", "-b", path], cwd=folder,
-                       capture_output=True, text=True)
-    with open(os.path.join(folder, name + ".log"), "w") as f:
-        f.write(r.stdout + r.stderr)
-    return r.stdout + r.stderr
+    with open(log_path, "w") as log:
+        p = subprocess.Popen(["ngspice", "-b", path], cwd=folder,
+                             stdout=log, stderr=subprocess.STDOUT, text=True)
+        while True:
+            try:
+                p.wait(timeout=HEARTBEAT)
+                break
+            except subprocess.TimeoutExpired:
+                if what:
+                    progress(f"{tag}: running, {time.monotonic() - t0:.0f} s")
+    if what:
+        progress(f"{tag}: ended after {time.monotonic() - t0:.0f} s "
+                 f"(ngspice exit {p.returncode})")
+    with open(log_path) as f:
+        return f.read()
 
 
 def check_log(log, name):
@@ -364,7 +395,11 @@ def _simulate(schedule, folder, name, extra_save, step, options, state_at=()):
     for f in (wave, os.path.join(folder, STATES)):
         if os.path.exists(f):
             os.remove(f)
-    log = run_ngspice(text, folder, name)
+    codes = sorted({c.code for c in schedule.conversions})
+    what = (f"{os.path.basename(folder)}: transient of {len(schedule.conversions)} "
+            f"conversions at trim code{'s' if len(codes) > 1 else ''} "
+            f"{', '.join(map(str, codes))}, {schedule.t_end * 1e9:.0f} ns, step {step}")
+    log = run_ngspice(text, folder, name, what)
     names = list(SAVED) + list(extra_save)
     w = Wave(wave, [f"v({n})" for n in names] + ["i(vdd)"])
     # rename to plain node names

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# trim/prescan.py: niala-mdac, the trim estimate from the amplifier alone
+# ---------------------------------------------------------------------------
 """Residual output conductance of the amplifier at each trim code.
 
 The amplifier (ppfamp) with its bias block at the corner signoff sets:

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# trim/procedure.py: niala-mdac, stepping the trim codes
+# ---------------------------------------------------------------------------
 """Foreground trim procedure of niala-mdac (the simulation side).
 
 At the operating condition (the corner and mismatch sample that signoff
@@ -91,6 +94,12 @@ class CodeResult:
                            voutp=w.at("voutp", ta), voutn=w.at("voutn", ta))
         # every node of the stage there: the small-signal decks start from it
         self.state = w.state.get(ta)
+        # the vin_b conversion as a step (residue from the output short to
+        # 0.3 V): time, residue and p2 from 1 ns before p2 to the end of its
+        # hold, for the model's settling time constant
+        m = (w.t >= conv_b.p2_start - 1e-9) & (w.t <= tb)
+        self.step = (w.t[m], w.v["voutp"][m] - w.v["voutn"][m], w.v["xdut.p2"][m])
+        self.t_normal_b = conv_b.t_normal
         self.latch = None
         if conv_b.kick:
             th = conv_b.t_normal + conv_b.kick_at - 0.2e-9

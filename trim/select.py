@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# trim/select.py: niala-mdac, the trim decision
+# ---------------------------------------------------------------------------
 """Selection logic of the foreground trim procedure.
 
 The driver steps the 4-bit trim code of the partial positive feedback
@@ -55,7 +58,9 @@ class TrimError(Exception):
 
 class RangeExhausted(TrimError):
     """The trim range cannot reach gain 2 (code 0 invalid, or 0 or 15 chosen):
-    a measured outcome of the sample, not a broken measurement."""
+    a measured outcome of the sample, not a broken measurement. code: the
+    end code chosen, or None where code 0 is already invalid."""
+    code = None
 
 
 @dataclass(frozen=True)
@@ -224,9 +229,11 @@ def select_code(records):
     best = _nearest(by_code, run)
     if best in (CODE_MIN, CODE_MAX):
         end = "low" if best == CODE_MIN else "high"
-        raise RangeExhausted(f"chosen code {best} (gain "
-                             f"{gain(by_code[best]):.6f}) is at the {end} end: "
-                             f"the trim range is exhausted")
+        e = RangeExhausted(f"chosen code {best} (gain "
+                           f"{gain(by_code[best]):.6f}) is at the {end} end: "
+                           f"the trim range is exhausted")
+        e.code = best
+        raise e
     return best, by_code[best]
 
 

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# trim/smallsig.py: niala-mdac, small-signal gain and loop gain
+# ---------------------------------------------------------------------------
 """Loop gain and phase margin of the stage at its operating point.
 
 The deck holds the netlist of the trim transient (trim/bench.py, circuit():
