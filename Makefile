@@ -1,13 +1,19 @@
-# niala-mdac: make targets
+# ---------------------------------------------------------------------------
+# Makefile: make targets of niala-mdac
+# ---------------------------------------------------------------------------
 #   make test      the project's own tests (trim procedure); the README's test command
 #   make stage     the whole stage doing its job at the typical corner (job bench)
 #   make signoff   the sign-off run of every configuration in signoff/ (minutes)
 #   make review    the benches that no row of signoff run uses, and the row benches
 #                  of one corner, nominal at all five corners (signoff sim, one
 #                  folder a bench: build/signoff/mdac.sim.BENCH; tens of minutes)
-#   make plots     redraw docs/plots/*.png from the last signoff run (build/signoff/mdac)
-#   make results   print the README's results tables from those runs
+#   make plots     redraw doc/plots/*.png from the last signoff run (build/signoff/mdac)
+#   make results   print the Datasheet's result tables from those runs
 #   make layout    the drawn core: build/layout/CELL.gds from layout/CELL.tcl (Magic)
+#   make logic     the logic's Icarus benches (build/logic): failures, reset_unknowns
+#   make flow      the logic through the kit's OpenROAD flow and OpenSTA (build/flow)
+#   make model-long  the model on 16384 points at each corner of the last signoff
+#                  run, from the terms its model bench took (build/signoff/mdac)
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -16,7 +22,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 REVIEW := power offset noise gres cgd headroom bias_vdd metastable sacomp_speed bootsw clkgen
 
-.PHONY: test stage signoff review lock plots results clean layout
+.PHONY: test stage signoff review lock plots results clean layout logic flow model-long
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := mdac_caps ppfamp
@@ -24,8 +30,21 @@ LAYOUTS := mdac_caps ppfamp
 test:
 	$(PYTHON) -m pytest -q tests
 
+logic:
+	$(PYTHON) rtl/logic.py
+
+flow:
+	bash flow/run.sh
+
+# the job bench at typ; its log (trim codes as they are measured, the
+# conversion under way, each level's code and residue) is followed live
+STAGE_LOG := build/signoff/mdac.sim.job/spec/job/typ/command.log
 stage:
-	$(SIGNOFF) sim signoff/mdac.toml job --corner typ
+	@rm -f $(STAGE_LOG)
+	@$(SIGNOFF) sim -j 1 signoff/mdac.toml job --corner typ & pid=$$!; \
+	 while [ ! -f $(STAGE_LOG) ] && kill -0 $$pid 2>/dev/null; do sleep 1; done; \
+	 [ -f $(STAGE_LOG) ] && tail --pid=$$pid -n +1 -f $(STAGE_LOG); \
+	 wait $$pid
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
@@ -40,10 +59,13 @@ clean:
 	rm -rf build
 
 plots:
-	$(PYTHON) docs/plots/make_plots.py build/signoff/mdac build/signoff/mdac.sim.gres
+	$(PYTHON) doc/plots/make_plots.py build/signoff/mdac build/signoff/mdac.sim.gres
 
 results:
-	$(PYTHON) docs/results_table.py build/signoff/mdac $(addprefix build/signoff/mdac.sim.,$(REVIEW))
+	$(PYTHON) doc/results_table.py build/signoff/mdac $(addprefix build/signoff/mdac.sim.,$(REVIEW))
+
+model-long:
+	$(PYTHON) -m model.long build/signoff/mdac 16384
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
