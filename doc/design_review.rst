@@ -71,7 +71,7 @@ Findings of the plan's review
    * - F6
      - open-loop gain at a wrong operating point
      - trim: a0, the smaller of the signed chord and the signed small signal at the operating point
-     - a0 at the chosen code: typ 967, slow_hot 587, slow_cold 1269, fast_cold 1107, fast_hot 633 (TRIM5; all >= 501.2, the chord the smaller everywhere). The model part (model.gain_err_pct) waits for the model: pending
+     - a0 at the chosen code: typ 967, slow_hot 587, slow_cold 1269, fast_cold 1107, fast_hot 633 (TRIM5 and CI8; all >= 501.2, the chord the smaller everywhere). The model takes that chord A0, Cs, Cf, Cgd - Cn and beta from the block runs, never the transistor gain: model.gain_err_pct 0.0230 to 0.0585 % against 0.2 % (CI8)
    * - F7
      - stale or late decision connects the wrong reference
      - metastable: a comparator left undecided through p2, then a late decision
@@ -205,7 +205,7 @@ Findings of the review of the second plan
    * - R2
      - the model's gain formula misses a term at the fast corners
      - model.gain_err_pct with each term of G
-     - not built: the model is not built yet (pending, mdac:spec:model_gain)
+     - closed: G computed per corner from the trim's own figures, with beta from the extracted network and the amplifier's input capacitance (0.282 at fast_cold to 0.313 at slow_hot, not 0.3 to 0.5) and the settling term exp(-t2/tau) of the trim's own step (the trim reads its gain at the normal end of p2): the model's gain lies 0.0230 % (fast_hot) to 0.0585 % (fast_cold) from the transistors' against 0.2 %; at fast_cold G = 2.000588/(1 + 0.003203)*(1 - 1.0e-5) = 1.994180 against 1.993014 measured; Cgd - Cn as a chord over the swing was not needed (-0.068 to +0.099 fF, 0.04 % of Cf at most); every term per corner in the Datasheet, section 11 (CI8)
    * - R3
      - the mismatch fingerprint probes a device in a drawn cell
      - the extracted runs themselves
@@ -213,11 +213,11 @@ Findings of the review of the second plan
    * - R4
      - the stage-code register has no reset
      - Icarus reset test
-     - not built: the logic is not built yet (pending, mdac_ctrl)
+     - closed: d[1:0] on the same asynchronous reset as the trim register, to 01 (rtl/mdac_ctrl.sv); reset_unknowns = 0 with rst_n released while p2 is high and every other input x or toggling, six instants (CI8); a copy without d's reset reads 12 unknowns and 1 failure (rtl benches in a scratch copy)
    * - R5
      - CI does not fit 30 minutes
      - bench times; the whole CI
-     - one transient a trim (all codes, the trim sources stepped during p1, one warm-up), an estimate from the amplifier alone and a window of three codes, no latch run or loop gain in mismatch samples; the small-signal decks start from the transient's state (3 s a deck, where a failed operating point cost about 4 minutes: Design failures, item 30h); a nominal trim 3.5 minutes at typ alone (was 7.5 to 10.8); the whole CI 60.0 minutes (CI7), over 30: pending (ci_time)
+     - one transient a trim (all codes, the trim sources stepped during p1, one warm-up), an estimate from the amplifier alone and a window of three codes, no latch run or loop gain in mismatch samples; the small-signal decks start from the transient's state (3 s a deck, where a failed operating point cost about 4 minutes: Design failures, item 30h); a nominal trim 3.5 minutes at typ alone (was 7.5 to 10.8); the whole CI 60.0 minutes (CI7) and 51.0 minutes (CI8, with the model, logic and flow), over 30: pending (ci_time)
 
 Crossing corners
 ----------------
@@ -534,11 +534,19 @@ Drawn core
    * - circuit fault
      - the bias diode's width typed 1 um for 4 um (tests/faults/bias_diode_width.patch): the pair mirrors 80 times the bench current
      - the [[fault]] of signoff/mdac.toml, aimed at the power bench
-     - caught (CI7): the patched stage's supply current 3.553 mA against 1.2, its sign-off run SIGNOFF FAIL, so the [[fault]] passes
+     - caught (CI7, and CI8): the patched stage's supply current 3.553 mA against 1.2, its sign-off run SIGNOFF FAIL, so the [[fault]] passes
+   * - model fault
+     - the D = +1 reference switches typed 0.8/1.6 um for 8/16 um (tests/faults/ref_switch_width.patch): their on-resistance about ten times the design's
+     - the [[fault]] of signoff/mdac.toml, aimed at the model bench (row model_gain)
+     - caught (CI8): the model's gain error against the transistors 0.0349 to 3.9415 % over the five corners, two of them over 0.2 % (3.94 % at slow_cold): the transistors' gain falls where the model, built from the blocks, does not
+   * - logic fault
+     - the stage-code register clocked on p2's rise (tests/faults/logic_p2_rising.patch)
+     - the [[fault]] of signoff/mdac.toml, aimed at the logic bench
+     - caught (CI8): 73 failures of 536 checks
    * - extracted stage
      - every locked row on the extracted core
      - signoff run signoff/mdac.toml: mdac_caps and ppfamp by their [[cell]] layout keys, the other cells as schematics
-     - met at their corners (CI7): job, job_typ, gain, gain_mismatch (40 of 40; MM40 the same), dc_gain, phase_margin, no_latch, supply_current (1.1063 mA), comp_offset (29.6 mV, 3 sigma); not met: settling 8.111 ns at slow_hot (pending)
+     - met at their corners (CI7, and CI8 with the same figures): job, job_typ, gain, gain_mismatch (40 of 40; MM40 the same), dc_gain, phase_margin, no_latch, supply_current (1.1063 mA), comp_offset (29.6 mV, 3 sigma); with the model (CI8): sndr 48.647 to 49.356 dB, model_gain 0.0230 to 0.0585 %; not met: settling 8.111 ns at slow_hot (pending)
 
 Cell notes
 ----------

@@ -316,8 +316,9 @@ def test_search_at_code_0():
     # code 0 invalid: complete, and the range is exhausted
     records = [rec(0, a0=-5.0), rec(1, a0=-6.0)]
     assert next_codes(records) == []
-    with pytest.raises(RangeExhausted, match="code 0 is already invalid"):
+    with pytest.raises(RangeExhausted, match="code 0 is already invalid") as e:
         select_code(records)
+    assert e.value.code is None        # no code to take
     # code 1 the first invalid, code 0 not measured: measure it
     assert next_codes([rec(1, a0=-6.0), rec(2, a0=-7.0)]) == [0]
 
@@ -325,8 +326,9 @@ def test_search_at_code_0():
 def test_search_all_valid_to_15_exhausted():
     records = [rec(c, 1.90 + 0.005 * c) for c in range(12, 16)]
     assert next_codes(records) == []
-    with pytest.raises(RangeExhausted, match="chosen code 15"):
+    with pytest.raises(RangeExhausted, match="chosen code 15") as e:
         select_code(records)
+    assert e.value.code == 15          # the end code the model bench takes
 
 
 def test_search_order_does_not_matter():

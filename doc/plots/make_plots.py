@@ -10,6 +10,11 @@ and draws:
   settle.png   the residue's approach to its long-hold value after the
                +0.4 V and -0.4 V steps at slow_hot (bench job, review F3
                and case 4)
+  gain_codes.png  interstage gain against trim code at the five corners:
+               the codes each trim stepped (bench trim)
+  spectrum.png the model's output spectrum at typ: 4096 points of the
+               near-Nyquist sine through the stage model, the ideal 7-bit
+               back end and the error correction (bench model)
 A missing input file stops the generator with an error (no plot is left
 half drawn or skipped).
 Usage: python3 doc/plots/make_plots.py RUN_FOLDER [GRES_FOLDER]
@@ -114,8 +119,46 @@ def settle(run):
            "settle.png")
 
 
+def gain_codes(run):
+    fig, ax = plt.subplots(figsize=(6, 3.4))
+    for c in CORNERS:
+        path = need(os.path.join(run, "spec", "trim", c, "trim_table.csv"))
+        rows = sorted(csv.DictReader(open(path)), key=lambda r: int(r["code"]))
+        ax.plot([int(r["code"]) for r in rows], [float(r["gain"]) for r in rows],
+                "o-", ms=4, label=c)
+        v = log_figures(need(os.path.join(run, "spec", "trim", c, "command.log")))
+        k = int(v["code"])
+        ax.plot([k], [float(v["gain"])], "k*", ms=9)
+    ax.axhspan(1.984, 2.016, color="g", alpha=0.1, label="gain row")
+    ax.plot([], [], "k*", label="chosen code")
+    ax.set_xticks(range(16))
+    finish(fig, ax, "trim code", "interstage gain (two-point, end of p2)",
+           "Gain against trim code per corner (bench trim)", "gain_codes.png")
+
+
+def spectrum(run):
+    from model import analysis
+    folder = os.path.join(run, "spec", "model", "typ")
+    v = log_figures(need(os.path.join(folder, "command.log")))
+    n = 4096
+    vin, dh, dl, vres = analysis.read_record(
+        need(os.path.join(folder, "icarus", "tb_sine.txt")), n)
+    codes = analysis.correct(dh, dl, analysis.backend(vres, 0.4)).astype(float)
+    spec = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    full = (128 * n / 2) ** 2                  # a full-scale sine's bin (128 codes peak)
+    db = 10 * np.log10(np.maximum(spec, 1e-30) / full)
+    fig, ax = plt.subplots(figsize=(6, 3.4))
+    f = np.arange(len(db)) / n * 50
+    ax.plot(f[1:], db[1:], lw=0.6, label=f"SNDR {float(v['sndr_db']):.2f} dB")
+    ax.set_ylim(-130, 5)
+    finish(fig, ax, "frequency (MHz), fs = 50 MHz", "dBFS",
+           "Model output spectrum at typ, 4096 points (bench model)", "spectrum.png")
+
+
 if __name__ == "__main__":
     run = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "signoff", "mdac")
     gres(sys.argv[2] if len(sys.argv) > 2 else run)
     trim_typ(run)
     settle(run)
+    gain_codes(run)
+    spectrum(run)

@@ -11,7 +11,7 @@ their extraction. What is open stands in signoff/pending.
 
 The Datasheet (doc/) gives the pins, the operating conditions, every row
 of the specification with its run, the curves and each bench's time.
-Each figure names its run; the sign-off behind them is run CI7, on the
+Each figure names its run; the sign-off behind them is run CI8, on the
 extracted core (Datasheet, section 14: Runs).
 
 ## Block diagram
@@ -39,13 +39,22 @@ The top level, cells/mdac_stage.spice, is included by the benches.
 ## Commands
 
 Run the stage (the whole two-stage bench at the typical corner: trim, then
-the input levels through the stage):
+the input levels through the stage; about 15 minutes on one core). Its log
+is followed as it runs: the trim's estimate, each transient with its codes,
+the codes as they are measured, then each input level's code, residue and
+error:
 
-    make stage          # = signoff sim signoff/mdac.toml job --corner typ
+    make stage          # signoff sim -j 1 signoff/mdac.toml job --corner typ
 
-Test (the trim procedure's own tests):
+Test (the trim procedure, the model's measurements, the logic runner):
 
     make test           # = python3 -m pytest -q tests
+
+The logic and its flow alone, and the model on a longer record:
+
+    make logic          # Icarus: the bench around the model, the reset test
+    make flow           # the kit's OpenROAD flow, OpenSTA at slow and fast
+    make model-long     # 16384 points at each corner of the last sign-off run
 
 The project needs `signoff`, the project's sign-off tool (`signoff help`):
 `make signoff` runs `signoff run` on every configuration in signoff/, and
@@ -70,8 +79,8 @@ datasheet's result tables) and `make plots` (doc/plots).
 | trim/ | the foreground trim procedure: select.py (the decision), procedure.py (stepping the codes), bench.py (the two-stage bench), prescan.py (the estimate from the amplifier alone), smallsig.py (small-signal gain and loop gain at the operating point), `python3 -m trim` (the trim bench) |
 | benches/ | ngspice decks and command benches: job, power, offset, noise, gres, cgd, headroom, bias_vdd, metastable, sacomp_speed, bootsw, clkgen, mdac_caps_ratio, ppfamp_gres |
 | signoff/ | mdac.toml (the stage), mdac_caps.toml and ppfamp.toml (the drawn cells, kind analog), crossings.toml (block benches at the crossing corners), mdac.limits.toml (locked copy of the specification's rows), pending (open items) |
-| tests/ | test_select.py with synthetic gain-versus-code tables in tests/cases/, test_states.py (the reader of a transient's state); planted faults in tests/faults/ |
-| model/ | the real-number SystemVerilog model of the stage, its sine bench, the model bench `python3 -m model` and its block runs |
-| rtl/ | mdac_ctrl.sv (the trim and stage-code registers) and its benches |
-| flow/ | the OpenROAD flow script of the logic |
+| tests/ | test_select.py with synthetic gain-versus-code tables in tests/cases/, test_states.py (the reader of a transient's state), test_model.py (the model's measurements and short Icarus runs), test_logic.py (the logic runner and the reset test); planted faults in tests/faults/ |
+| model/ | mdac_stage.sv (the real-number SystemVerilog model of the stage), tb_sine.sv (its sine bench), analysis.py (back end, error correction, SNDR, settling fit), blocks.py (the block runs at the corner), `python3 -m model` (the model bench), long.py (the long record) |
+| rtl/ | mdac_ctrl.sv (the trim and stage-code registers), tb_mdac_ctrl.sv (the self-checking bench around the model), tb_reset.sv (the reset test), logic.py (the logic bench) |
+| flow/ | run.sh (the logic through the kit's stock OpenROAD flow, then OpenSTA at slow and fast with a 5 % derate), config.mk, constraint.sdc and the flow's track and routing settings |
 | doc/ | datasheet.md (Datasheet), design_review.rst (Design review table: findings, cases of the second reading, repairs, crossings, drawn core, cell notes), failures.md (Design failures), plots/ (PNG plots with their generators make_plots.py and layout_png.py), results_table.py (generator of the datasheet's result tables) |

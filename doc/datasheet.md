@@ -18,8 +18,9 @@ is a hand-written SPICE subcircuit on sg13_lv MOS at 1.2 V.
 The whole stage works at transistor level and is trimmed at each corner,
 with its core (the amplifier with its trim resistors, and the capacitor
 pair) drawn in Magic from the kit's device generators and simulated from
-its extraction. The real-number model and the logic through OpenROAD are
-not built yet (sections 11 and 12).
+its extraction. The real-number model takes its terms from block runs at
+each corner (section 11); the trim and stage-code registers go through
+the kit's OpenROAD flow (section 12).
 
 ### Block diagram
 
@@ -93,26 +94,26 @@ model, logic or flow) and the run that made it.
 
 | row | limit | value | worst corner | source | run | status |
 |---|---|---|---|---|---|---|
-| job | <= 1.0 LSB | 0.6439 LSB | slow_hot | extracted core | CI7 | met |
-| job_typ | <= 1.0 LSB | 0.3363 LSB | typ | extracted core | CI7 | met |
-| gain | 1.984 to 2.016 | 1.984792 (1.9848 to 1.9932 over the corners) | slow_hot | extracted core | CI7, TRIM5 | met |
-| gain_mismatch | >= 0.975 (share of 40 samples) | 1 (40 of 40; gain 1.9901 to 1.9956, codes 4 to 6) | slow_cold, 40 samples | extracted core | CI7, MM40 | met |
-| dc_gain | >= 501.2 V/V | 586.67 V/V | slow_hot | extracted core | CI7, TRIM5 | met |
-| phase_margin | >= 60 deg | 94.75 deg | fast_hot | extracted core | CI7, TRIM5 | met |
-| no_latch | <= 0 | 0 | all | extracted core | CI7, TRIM5 | met |
-| settling | <= 8.0 ns | 8.111 ns | slow_hot | extracted core | CI7 | not met: pending |
-| settling_stretch | <= 6.5 ns (stretch) | 8.111 ns | slow_hot | extracted core | CI7 | not met (stretch) |
-| sndr | >= 46 dB | not measured yet | | model | | pending |
-| sndr_stretch | >= 48 dB (stretch) | not measured yet | | model | | pending |
-| model_gain | <= 0.2 % | not measured yet | | model | | pending |
-| supply_current | <= 1.2 mA | 1.1063 mA | typ | extracted core | CI7, REVIEW2 (power) | met |
-| comp_offset | <= 100 mV (3 sigma of 40 samples) | 29.596 mV (samples -28.5 to +29.6) | typ, 40 samples | schematic (sacomp and refladder; no drawn cell in the bench) | CI7 | met |
-| logic_bench | <= 0 failures | not measured yet | | logic | | pending |
-| logic_reset | <= 0 unknown outputs | not measured yet | | logic | | pending |
-| flow_drc | <= 0 violations | not measured yet | | flow | | pending |
-| flow_setup | >= 0 ns | not measured yet | | flow | | pending |
-| flow_hold | >= 0 ns | not measured yet | | flow | | pending |
-| flow_derate | >= 5 % | not measured yet | | flow | | pending |
+| job | <= 1.0 LSB | 0.6439 LSB (0.2478 to 0.6439) | slow_hot | extracted core | CI8 | met |
+| job_typ | <= 1.0 LSB | 0.3363 LSB | typ | extracted core | CI8 | met |
+| gain | 1.984 to 2.016 | 1.984792 (1.9848 to 1.9932 over the corners) | slow_hot | extracted core | CI8 | met |
+| gain_mismatch | >= 0.975 (share of 40 samples) | 1 (40 of 40) | slow_cold, 40 samples | extracted core | CI8 | met |
+| dc_gain | >= 501.2 V/V | 586.67 V/V | slow_hot | extracted core | CI8 | met |
+| phase_margin | >= 60 deg | 94.75 deg | fast_hot | extracted core | CI8 | met |
+| no_latch | <= 0 | 0 | all | extracted core | CI8 | met |
+| settling | <= 8.0 ns | 8.111 ns | slow_hot | extracted core | CI8 | not met: pending |
+| settling_stretch | <= 6.5 ns (stretch) | 8.111 ns | slow_hot | extracted core | CI8 | not met (stretch) |
+| sndr | >= 46 dB | 48.647 dB (48.647 to 49.356) | slow_hot | model, its terms from block runs on the extracted core | CI8 | met |
+| sndr_stretch | >= 48 dB (stretch) | 48.647 dB | slow_hot | model | CI8 | met |
+| model_gain | <= 0.2 % | 0.0585 % (0.0230 to 0.0585) | fast_cold | model against the extracted core | CI8 | met |
+| supply_current | <= 1.2 mA | 1.1063 mA | typ | extracted core | CI8 | met |
+| comp_offset | <= 100 mV (3 sigma of 40 samples) | 29.596 mV (samples -28.5 to +29.6) | typ, 40 samples | schematic (sacomp and refladder; no drawn cell in the bench) | CI8 | met |
+| logic_bench | <= 0 failures | 0 (536 checks) | typ (runs once) | logic: RTL around the model, Icarus | CI8 | met |
+| logic_reset | <= 0 unknown outputs | 0 | typ (runs once) | logic: RTL, Icarus | CI8 | met |
+| flow_drc | <= 0 violations | 0 | typ (runs once) | flow: routed mdac_ctrl | CI8 | met |
+| flow_setup | >= 0 ns | 3.9015 ns (slow; fast 4.4116) | slow Liberty | flow: routed mdac_ctrl, OpenSTA | CI8 | met |
+| flow_hold | >= 0 ns | 0.1021 ns (fast; slow 0.5050) | fast Liberty | flow: routed mdac_ctrl, OpenSTA | CI8 | met |
+| flow_derate | >= 5 % | 5.00 % | both | flow: the derate OpenSTA applied | CI8 | met |
 
 The per-corner figures behind the transistor rows follow in sections 5
 to 9; `make results` prints both tables from the run folders.
@@ -120,7 +121,7 @@ to 9; `make results` prints both tables from the run folders.
 ## 5 Trim codes per corner
 
 The foreground trim picks, at each corner, the valid code whose gain is
-nearest 2 (runs CI7 and TRIM5, which gave the same codes, gains and a0).
+nearest 2 (run CI8; TRIM5 and CI7 gave the same codes, gains and a0).
 
 | figure | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -130,21 +131,22 @@ nearest 2 (runs CI7 and TRIM5, which gave the same codes, gains and a0).
 | transients | 1 | 1 | 1 | 1 | 1 |
 
 The gain at the middle code, code 8 (the trim register's reset value), as
-the specification asks it printed (runs CI7 and TRIM5):
+the specification asks it printed (run CI8):
 
 | figure | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
 | gain at code 8 | 1.995609 | 1.963181 | 1.998397 | 2.013667 | 1.993717 |
 
-With mismatch (40 fixed-seed samples at slow_cold, run MM40) the trim
-chose codes 4 to 6, and every sample's gain lay at 1.9901 to 1.9956.
+With mismatch (40 fixed-seed samples at slow_cold, run CI8) the trim
+chose codes 4 to 6, and every sample's gain lay at 1.9901 to 1.9956 (13
+samples took a second transient).
 
 ## 6 Open-loop gain and phase margin
 
 The open-loop gain a0 at the chosen code is the smaller of the signed
 chord over 0 to 0.3 V of residue and the signed small signal at the
 operating point; the phase margin is that of the loop at the chosen code
-and the stage's feedback factor (runs CI7 and TRIM5).
+and the stage's feedback factor (run CI8).
 
 | figure | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -169,7 +171,7 @@ Over the five corners (same runs):
 
 The comparator offset is reported untrimmed: the 1.5-bit redundancy
 absorbs up to Vref/4 = 100 mV. Three sigma of 40 fixed-seed samples of one
-sacomp fed by one refladder at typ (run CI7):
+sacomp fed by one refladder at typ (run CI8):
 
 | figure | value | limit |
 |---|---|---|
@@ -197,7 +199,7 @@ rms differential at 27 C) is not in them (run REVIEW2).
 
 The mean VDD current of the whole stage clocked at 50 MS/s, its 20 uA
 bias current included, the load stage on a supply of its own (run
-REVIEW2, power bench; CI7 judged the row at 1.1063 mA):
+CI8, power bench):
 
 | figure | typ | limit |
 |---|---|---|
@@ -215,7 +217,7 @@ five-corner reference):
 
 ## 10 Area
 
-The drawn cells and their area (run DRAWN1); the other cells are
+The drawn cells and their area (runs DRAWN1 and CI8); the other cells are
 schematics, with no drawn area yet.
 
 | cell | area (um2) | DRC | LVS | further figures |
@@ -226,32 +228,76 @@ schematics, with no drawn area yet.
 
 ## 11 Real-number model
 
-The real-number SystemVerilog model of the stage is not built yet; this
-table takes its figures per corner once it is (sndr_db with an ideal 7-bit
-back end, the model's gain, the transistors' gain and the difference).
+The model (model/mdac_stage.sv, Icarus) takes every term from block runs
+at the same corner on the extracted core: the trim (its code, the signed
+chord A0 there, the transistors' two-point gain), Cs, Cf and the top
+plates' other capacitance from mdac_caps, Cgd - Cn and the amplifier's
+input capacitance from ppfamp with its bias, the two comparator
+thresholds (refladder and sacomp ramped as in the offset bench), and the
+settling time constant of the chosen code's 0 to 0.3 V step within the
+trim's own transient. Its gain is
 
-| corner | sndr_db | gain | gain_tr | gain_err_pct |
-|---|---|---|---|---|
-| typ | | | | |
-| slow_hot | | | | |
-| slow_cold | | | | |
-| fast_cold | | | | |
-| fast_hot | | | | |
+    G = (Cs + Cf)/(Cf + Cgd - Cn) / (1 + 1/(A0*beta)) * (1 - exp(-t2/tau)),
+    beta = (Cf + Cgd - Cn)/(Cs + Cf + Cin),
+
+with Cin the amplifier's input (outputs held) plus the plates' parasitics,
+and t2 the time from p2's rise to the next stage's sampling. Per side it
+adds kT/(Cs + Cf) of sampled noise. The sine is 4096 points at bin 2047
+(24.99 MHz at 50 MS/s), -0.5 dBFS, into an ideal 7-bit back end with the
+1.5-bit error correction. Each term per corner (run CI8, bench model):
+
+| figure | typ | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| SNDR, 4096 points (dB) | 49.258 | 48.647 | 49.351 | 49.356 | 48.928 |
+| model gain G | 1.992807 | 1.985433 | 1.993656 | 1.994180 | 1.988571 |
+| transistors' gain (its own trim) | 1.992201 | 1.984792 | 1.993180 | 1.993014 | 1.988114 |
+| gain error against the transistors (%) | 0.0304 | 0.0323 | 0.0239 | 0.0585 | 0.0230 |
+| trim code | 7 | 12 | 5 | 2 | 7 |
+| (Cs + Cf)/(Cf + Cgd - Cn) | 2.000068 | 1.999278 | 1.999944 | 2.000588 | 1.999987 |
+| beta | 0.29929 | 0.31323 | 0.30917 | 0.28204 | 0.28610 |
+| 1/(A0*beta) | 0.003457 | 0.005442 | 0.002550 | 0.003203 | 0.005523 |
+| exp(-t2/tau) | 1.864e-4 | 1.521e-3 | 6.027e-4 | 9.978e-6 | 2.169e-4 |
+| A0, signed chord (V/V) | 966.64 | 586.67 | 1268.65 | 1106.87 | 632.87 |
+| tau (ns) | 1.0408 | 1.2878 | 1.1300 | 0.8060 | 1.0933 |
+| t2 (ns) | 8.9377 | 8.3559 | 8.3778 | 9.2816 | 9.2229 |
+| Cs, Cf (fF) | 251.90 | 276.54 | 276.41 | 227.27 | 227.37 |
+| other top-plate capacitance (fF) | 23.94 | 23.94 | 23.94 | 23.94 | 23.94 |
+| Cgd - Cn (fF) | -0.0091 | 0.0993 | 0.0072 | -0.0678 | 0.0004 |
+| amplifier input capacitance (fF) | 313.88 | 306.16 | 317.30 | 327.10 | 316.04 |
+| thresholds (mV) | +-100.651 | +-100.660 | +-100.659 | +-100.639 | +-100.141 |
+| kT/C noise, differential (uV rms) | 128.26 | 133.72 | 107.91 | 119.01 | 147.47 |
+
+Over the five corners:
+
+| figure | min | typ | max |
+|---|---|---|---|
+| SNDR, 4096 points (dB) | 48.647 (slow_hot) | 49.258 | 49.356 (fast_cold) |
+| gain error against the transistors (%) | 0.0230 (fast_hot) | 0.0304 | 0.0585 (fast_cold) |
+
+On 16384 points of the same sine and terms (run LONG8, `make model-long`),
+the SNDR reads 49.274 (typ), 48.670 (slow_hot), 49.324 (slow_cold), 49.343
+(fast_cold) and 48.951 dB (fast_hot). An ideal 8-bit converter gives 49.4
+dB at -0.5 dBFS. Full linearity (a ramp histogram) is not run.
 
 ## 12 Logic and flow
 
-The logic (the trim and stage-code registers) and its run through the
-kit's stock OpenROAD flow are not built yet; this table takes their
-figures once they are.
+The logic (rtl/mdac_ctrl.sv) holds the 4-bit trim register, reset to
+1000 and loaded in parallel on a strobe, and the stage-code register,
+d = dh + dl taken on p2's fall and reset to 01. Its figures (run CI8):
 
-| figure | limit | value | run |
+| figure | limit | value | what |
 |---|---|---|---|
-| logic.failures (self-checking bench around the model) | 0 | | |
-| logic.reset_unknowns (Icarus reset test) | 0 | | |
-| flow.route_violations | 0 | | |
-| flow.setup_slack_ns (worst of slow and fast) | >= 0 | | |
-| flow.hold_slack_ns (worst of slow and fast) | >= 0 | | |
-| flow.derate_pct | >= 5 | | |
+| logic.failures | 0 | 0 | 536 checks of the bench around the model: ramp, near-Nyquist sine, inputs 10 mV either side of each threshold, trim reset and six loads, a reset inside p2 |
+| logic.reset_unknowns | 0 | 0 | x or z output bits after reset, six instants, every other input x or toggling |
+| flow.route_violations | 0 | 0 | the detailed router's final count |
+| flow.setup_slack_ns | >= 0 | 3.9015 (slow), 4.4116 (fast) | p2 at 50 MHz, trim_ld at 1 MHz |
+| flow.hold_slack_ns | >= 0 | 0.5050 (slow), 0.1021 (fast) | |
+| flow.derate_pct | >= 5 | 5.00 | read back from OpenSTA's own constraints |
+
+The flow is the kit's stock OpenROAD flow (CORNERS = slow fast) on a
+60 um core in a 100 um die; OpenSTA then times the routed netlist with its
+parasitics at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty, one at a time. The whole script takes about 55 s.
 
 ## 13 Curves
 
@@ -264,15 +310,28 @@ five corners, against gm/500 (run REVIEW2, bench gres):
 
 ![g_res per trim code](plots/gres.png)
 
+Interstage gain against trim code at the five corners: the codes each
+trim stepped, the chosen code starred (run CI8, bench trim). A code
+nearer 2 above the chosen one is over-cancelled (its open-loop gain is
+negative) and rejected:
+
+![gain against trim code](plots/gain_codes.png)
+
 Gain, signed chord a0 and signed small-signal a0 per measured code at typ
-(run CI4, bench trim):
+(run CI8, bench trim):
 
 ![trim at typ](plots/trim_typ.png)
 
 The residue's approach to its long-hold value after the +0.4 V and
--0.4 V steps at slow_hot (run CI4, bench job):
+-0.4 V steps at slow_hot (run CI8, bench job):
 
 ![settling at slow_hot](plots/settle.png)
+
+The model's output spectrum at typ: 4096 points of the -0.5 dBFS sine at
+24.99 MHz through the stage model, the ideal 7-bit back end and the error
+correction (run CI8, bench model):
+
+![model spectrum at typ](plots/spectrum.png)
 
 The drawn capacitor pair, 16 units on a common-centroid grid in a ring of
 dummies:
@@ -288,31 +347,34 @@ halves, divider and trim units interleaved:
 
 The runs that made the figures above, with their command and commit.
 
-- CI4: `bash .ci/run` on a clean clone of commit 60658fe with an empty
-  HOME, stopped 29 minutes after its start once the crossings sign-off,
-  the five nominal trims and the five job benches had finished; the trim
-  and settling curves of section 13 were drawn from it.
+- CI8: `bash .ci/run` on a clean clone of commit 1dec987 with an empty
+  HOME, on 8 cores with nothing else running: `make test` (117 passed),
+  `make layout`, then the sign-off of every configuration: crossings
+  SIGNOFF OPEN, mdac SIGNOFF OPEN (17 of 18 rows met; settling pending;
+  the three faults caught), mdac_caps and ppfamp SIGNOFF PASS; exit 0,
+  3060 s in all. Its trims and job benches gave CI7's figures.
+- LONG8: `make model-long` (`python3 -m model.long` on CI8's run folder,
+  16384 points a corner) on commit 1dec987.
 - CI7: `bash .ci/run` on a clean clone of commit 837834a with an empty
-  HOME, on 8 cores with two or three other ngspice runs beside it:
-  `make test` (75 passed), `make layout`, then the sign-off of every
-  configuration: crossings SIGNOFF OPEN, mdac SIGNOFF OPEN (every failing
-  row pending; the circuit fault caught), mdac_caps and ppfamp SIGNOFF
-  PASS; exit 0, 3601 s in all. Its nominal trims and job benches gave
-  CI4's figures.
+  HOME, on 8 cores with two or three other ngspice runs beside it: exit 0,
+  3601 s; the same trims and job figures as CI8.
+- CI4: `bash .ci/run` on a clean clone of commit 60658fe with an empty
+  HOME, stopped once the crossings sign-off, the five nominal trims and
+  the five job benches had finished.
 - MM1, MM2, MM40: `signoff sim signoff/mdac.toml trim --corner slow_cold
   --samples N` on commits 1348766 (MM1, N = 8: 5 trims stopped without a
   small-signal operating point), 79c1b7a (MM2, N = 8: all 8 trimmed, the
   small-signal decks started from the transient's state) and 79c1b7a
   (MM40, N = 40: all 40 trimmed).
 - DRAWN1: `signoff run` of signoff/mdac_caps.toml and signoff/ppfamp.toml
-  on commit 68152ae (both SIGNOFF PASS, as in CI7).
+  on commit 68152ae (both SIGNOFF PASS, as in CI7 and CI8).
 - REVIEW2: `make review` (`signoff sim signoff/mdac.toml BENCH --samples
   0` for each bench that no row uses, at the five corners) on commit
-  97748ce.
+  97748ce; no device has changed since.
 - TRIM5: `signoff sim signoff/mdac.toml trim --samples 0` at the five
-  corners on commit 97748ce (the same codes, gains and a0 as CI7).
+  corners on commit 97748ce (the same codes, gains and a0 as CI8).
 - CROSS1: `signoff run -j 2 signoff/crossings.toml` on commit b1d93d0
-  (the same cells as CI7, which gave the same verdict), with the blocks'
+  (the same cells as CI8, which gave the same verdict), with the blocks'
   five-corner references from `signoff sim` of the same benches on the
   same cells.
 - SP_TYP: `signoff sim -j 1 signoff/mdac.toml trim --corner typ --samples
@@ -320,21 +382,30 @@ The runs that made the figures above, with their command and commit.
 
 ## 15 Bench times
 
-The time each bench takes, from the file times of CI7 on 8 cores, each
-ngspice run on one core with two or three other ngspice runs beside it,
-unless the run column says otherwise.
+The time each bench takes, from the file times of CI8 on 8 cores (each
+ngspice run on one core, nothing else running), unless the run column
+says otherwise.
 
 | bench | time | run |
 |---|---|---|
-| nominal trim (one transient of three codes, two or three small-signal runs, the latch run and the loop gain) | 7.1 to 9.1 minutes a corner | CI7 |
+| nominal trim (one transient of three codes, two or three small-signal runs, the latch run and the loop gain) | 4.5 to 6.1 minutes a corner | CI8 |
 | nominal trim at typ, alone | 3.5 minutes | SP_TYP |
-| trim of a mismatch sample (no latch run or loop gain) | 3.6 to 10.2 minutes, median 5.8 (27 samples in one transient, 13 in two; each small-signal deck about 3 s) | CI7 |
-| job (its own trim, then 24 conversions) | 20.4 to 21.7 minutes a corner, most of it the 601 ns transient at 0.1 ns | CI7 |
-| power | 4.0 minutes | CI7 |
-| offset | 0.1 to 0.2 minutes a sample, 40 samples | CI7 |
-| circuit fault | 210 s | CI7 |
-| crossings configuration | 185 s of spec | CI7 |
-| the whole .ci/run | 60.0 minutes, against the 30 aimed at (pending, ci_time) | CI7 |
+| trim of a mismatch sample (no latch run or loop gain) | 3.0 to 6.5 minutes, median 3.5 (27 samples in one transient, 13 in two; each small-signal deck about 3 s) | CI8 |
+| job (its own trim, then 24 conversions) | 11.9 to 13.3 minutes a corner, most of it the 601 ns transient at 0.1 ns | CI8 |
+| model (its own trim, the block runs, 4096 points in Icarus) | 3.7 to 4.5 minutes a corner (block runs about 15 s, Icarus about 5 s) | CI8 |
+| power | 4.2 minutes | CI8 |
+| offset | 0.1 to 0.2 minutes a sample, 40 samples | CI8 |
+| logic | 1 s | CI8 |
+| flow | 55 s | CI8 |
+| the three faults | 653 s (the model fault reruns the model bench at five corners) | CI8 |
+| crossings configuration | 160 s of spec | CI8 |
+| the whole .ci/run | 51.0 minutes, against the 30 aimed at (pending, ci_time) | CI8 |
+
+The sign-off of signoff/mdac.toml spends 2213 s on its rows and 653 s on
+its faults (CI8). Of the CPU time of its rows, the 45 trims take 196
+minutes, the five job benches 63 and the five model benches 20: about 300
+CPU-minutes in all, so on 2 cores the run would take over two and a half
+hours.
 
 The crossings configuration alone, on two cores (run CROSS1), took 449 s;
 its benches alone with `signoff sim signoff/crossings.toml BENCH
@@ -360,7 +431,7 @@ the Design review table gives their findings and budgets.
 | bootsw: on-resistance flatness (%) | 7.18347 | 8.88218 | 15.9373 | 6.40545 | 9.42672 |
 | clkgen: supply current (uA) | 66.7526 | 58.9317 | 59.1545 | 75.2167 | 76.4606 |
 
-The job bench's own figures per corner (run CI7, the same as CI4's):
+The job bench's own figures per corner (run CI8):
 
 | figure | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|

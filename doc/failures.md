@@ -550,3 +550,36 @@ CORNER`.
     13.6 um, total strap width 40 um). *Cause:* the platform's grid is drawn
     for larger blocks; six flip-flops need only about 340 um2. *Fix:* a 60 um
     core in a 100 um die (flow/config.mk); the routed design is clean.
+
+## Model (model/)
+
+44. **The model bench stopped before its model ran, twice.** At a corner
+    without mismatch signoff sets SIGNOFF_SEED empty, and the bench read it
+    as an integer; then the settling fit's time constant reached Icarus as
+    `+tau=np.float64(1.29e-09)`, which the model's plusarg reader rejects
+    ($fatal). *Cause:* the bench's inputs were not normalised. *Fix:* the
+    kT/C draw takes seed 1 where the variable is empty; every real reaches
+    Icarus as a plain float. Both stopped the run with a non-zero exit, as
+    they should.
+
+45. **A slower amplifier can push the trim off its range.** With the
+    input pair's bias halved (scratch copy, bias diode XMD at 8 um), the
+    cancellation at slow_hot lies past code 15: the trim chose code 15 at a
+    gain of 1.9406 and the range was exhausted. The model bench first
+    stopped there with no figure. *Cause:* a trim whose range is exhausted
+    was treated as a broken measurement. *Fix:* the model takes the end
+    code, the stage's best, and prints trim_exhausted = 1; in that copy it
+    read SNDR 43.54 dB and a gain error of 0.2025 % against the transistors
+    (signoff sim, model bench at slow_hot), so such a stage fails the sndr
+    row with a figure rather than without one.
+
+46. **A first planted model fault moved the wrong way.** The bias diode XMD
+    left at the kit's minimum length (0.13 um for 0.4 um) was meant to lower
+    the input pair's current; it raised it: gm 11.17 mS at typ against 5.99
+    (bench gres in a scratch copy). *Cause:* the pair copies the diode's
+    gate voltage: at 0.13 um the diode needs a higher gate voltage for its
+    20 uA than at 0.4 um, and the 0.4 um pair turns that into more current,
+    not less. *Fix:* the planted fault is the reference
+    switches of D = +1 at a tenth of their width; at slow_hot the
+    transistors' gain fell to 1.9314 against the model's 1.9881 (gain
+    error 2.94 %; model bench in a scratch copy).
