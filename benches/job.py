@@ -11,15 +11,18 @@ input levels, each converted once:
   +-0.4 V, the ends of the input range, with p2 held 20 ns longer, so that
   the residue (+-0.4 V, from the output short: a 0.4 V differential step)
   can be compared with its long-hold value (review case on the settling
-  step).
+  step); each end three times, right after a level whose decision D is
+  -1, 0 and +1, since the amplifier starts p2 with a memory of the
+  conversion before (Design failures, item 42).
 Each level's code D (the held stage code dh, dl) and residue at the end of
 p2 rebuild the input as (vres + D*Vref)/2, as the back end would with an
 ideal gain of 2; its error in LSB of 8 bits (0.8 V / 256) is the job row.
 
-Prints: recon_err_lsb (worst level), t_settle_ns (worst of the two +-0.4 V
+Prints: recon_err_lsb (worst level), t_settle_ns (worst of the six +-0.4 V
 steps: from p2's rise until the residue stays within 1 mV, 0.25 % of
 0.4 V, of its value at the end of the hold), code, and, as information,
-the level with the worst error. The per-level table goes to job_table.csv
+the level with the worst error and each step's settling time
+(ts_p04_dm1_ns: +0.4 V after D = -1, and so on). The per-level table goes to job_table.csv
 in the run folder. Exit status non-zero when a simulation or the trim
 fails.
 """
@@ -45,6 +48,35 @@ def levels():
     # interleave so that successive residues differ widely
     lv = sorted(lv, key=lambda v: (round(abs(v) * 1000) % 7, v))
     return lv
+
+
+# the +-0.4 V steps, each right after a level of the list whose decision
+# is -1, 0 or +1 (75 mV or more from a threshold): (step, level before it)
+STEPS = [(0.4, -0.175), (0.4, -0.025), (0.4, 0.175),
+         (-0.4, 0.275), (-0.4, 0.025), (-0.4, -0.275)]
+D_OF = {-0.175: -1, -0.025: 0, 0.175: 1, 0.275: 1, 0.025: 0, -0.275: -1}
+
+
+def schedule(code):
+    """The job's schedule: the levels, each step after its level. Returns
+    (Schedule, [(step conversion, conversion before it)])."""
+    convs, steps = [], []
+    for v in levels():
+        c = bench.Conversion(v, code=code)
+        convs.append(c)
+        for vs, before in STEPS:
+            if abs(v - before) < 1e-9:
+                s = bench.Conversion(vs, hold=HOLD, code=code)
+                convs.append(s)
+                steps.append((s, c))
+    if len(steps) != len(STEPS):
+        raise bench.BenchError("job: a step's level before it is not in the list")
+    return bench.Schedule(convs), steps
+
+
+def step_name(step, before):
+    d = D_OF[round(before.vin, 6)]
+    return f"ts_{'p' if step.vin > 0 else 'm'}04_d{'m1' if d < 0 else ('p1' if d > 0 else '0')}_ns"
 
 
 def settle_time(w, conv):
@@ -78,10 +110,7 @@ def main():
         raise SystemExit("SIGNOFF_DIR is not set: run through signoff")
     code, _ = procedure.run(os.path.join(folder, "trim"),
                             log=lambda m: print(m, file=sys.stderr))
-    convs = [bench.Conversion(v, code=code) for v in levels()]
-    steps = [bench.Conversion(0.4, hold=HOLD, code=code),
-             bench.Conversion(-0.4, hold=HOLD, code=code)]
-    sched = bench.Schedule(convs[:8] + [steps[0]] + convs[8:16] + [steps[1]] + convs[16:])
+    sched, steps = schedule(code)
     bench.progress(f"job: trim code {code}; converting {len(sched.conversions)} input "
                    f"levels (mV): " + " ".join(f"{c.vin * 1e3:+.0f}" for c in sched.conversions))
     w, _, _ = bench.simulate(sched, os.path.join(folder, "job"), "job",
@@ -99,15 +128,24 @@ def main():
                        f"error {err:+.3f} LSB")
         if abs(err) > abs(worst[0]):
             worst = (err, c.vin)
-    ts = [settle_time(w, c)[0] for c in steps]
+    ts = {}
+    for step, before in steps:
+        t_read = before.p2_start + (bench.T_CYCLE - bench.T_P1)
+        d = w.decision(t_read - 1e-9)
+        if d != D_OF[round(before.vin, 6)]:
+            raise bench.BenchError(f"job: the level {before.vin:+.3f} V before a step "
+                                   f"decided D = {d:+d}, not the history it stands for")
+        ts[step_name(step, before)] = settle_time(w, step)[0]
     with open(os.path.join(folder, "job_table.csv"), "w") as f:
         f.write("vin,d,vres,rebuilt,err_lsb\n")
         for r in rows:
             f.write(",".join(f"{x:.6f}" if isinstance(x, float) else str(x) for x in r) + "\n")
     print(f"recon_err_lsb = {max(abs(r[4]) for r in rows):.4f}")
-    print(f"t_settle_ns = {max(ts) * 1e9:.3f}")
+    print(f"t_settle_ns = {max(ts.values()) * 1e9:.3f}")
     print(f"code = {code}")
     print(f"worst_level_mv = {worst[1] * 1e3:.1f}")
+    for name, t in ts.items():
+        print(f"{name} = {t * 1e9:.3f}")
     return 0
 
 

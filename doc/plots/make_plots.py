@@ -98,26 +98,24 @@ def settle(run):
     from trim import bench
     folder = os.path.join(run, "spec", "job", "slow_hot", "job")
     need(os.path.join(folder, "wave.txt"))
-    lv = job.levels()
-    convs = [bench.Conversion(v) for v in lv]
-    steps = [bench.Conversion(0.4, hold=job.HOLD), bench.Conversion(-0.4, hold=job.HOLD)]
-    bench.Schedule(convs[:8] + [steps[0]] + convs[8:16] + [steps[1]] + convs[16:])
+    _, steps = job.schedule(bench.MID_CODE)     # times do not depend on the code
     names = [f"v({n})" for n in bench.SAVED] + ["i(vdd)"]
     w = bench.Wave(os.path.join(folder, "wave.txt"), names)
     w.v = {n: w.v[f"v({n})"] for n in bench.SAVED}
     fig, ax = plt.subplots(figsize=(6, 3.4))
-    for c in steps:
+    for c, before in steps:
         t_end = c.p2_start + 10e-9 + c.hold - 0.2e-9
         fin = w.vres(t_end)
         m = (w.t > c.p2_start) & (w.t < t_end)
         t = (w.t[m] - c.p2_start) * 1e9
         err = np.abs(w.v["voutp"][m] - w.v["voutn"][m] - fin) * 1e3
-        ax.semilogy(t, np.maximum(err, 1e-3), label=f"vin = {c.vin:+.1f} V")
+        d = job.D_OF[round(before.vin, 6)]
+        ax.semilogy(t, np.maximum(err, 1e-3), lw=0.8,
+                    label=f"vin = {c.vin:+.1f} V after D = {d:+d}")
     ax.axhline(1.0, color="r", lw=0.8, label="1 mV (0.25 % of 0.4 V)")
     finish(fig, ax, "time from the clock's fall (ns)",
            "|residue - long-hold value| (mV)", "+-0.4 V steps at slow_hot (bench job)",
            "settle.png")
-
 
 def gain_codes(run):
     fig, ax = plt.subplots(figsize=(6, 3.4))
