@@ -341,9 +341,15 @@ CORNER`.
     same code in both, moved only 8.111 to 8.180 ns. *Cause:* between p1's fall and
     p2's rise the open-loop output drifts with the sign of the previous
     residue (-43 against +53 mV, with the same -9.6 mV on the top plates):
-    p1's output short does not clear the amplifier. *Not fixed:* the
-    settling row is read after one history only; next, the short's
-    strength or timing, and a settling figure taken over both histories.
+    p1's output short does not clear the amplifier. *Bench fixed, circuit
+    not:* the job bench now converts each +-0.4 V step three times, right
+    after a level whose decision is -1, 0 and +1, and the settling figure
+    is the worst of the six: at slow_hot 7.931, 8.331 and 8.232 ns for
+    +0.4 V, 7.857, 8.285 and 8.447 ns for -0.4 V (run JOB6), so the row
+    reads 8.447 ns where one history read 8.111. The 0.6 ns between the
+    best and the worst history is the lever left on the row: a short that
+    also clears the amplifier's inner nodes, or one held until p2 starts
+    (which must not race the next stage's sampling).
 
 24b. **bootsw isolation as one transmission gate driven by logic:** g - n1
     reached 1.41 V at slow_cold (limit 1.22 V). *Cause:* the gate-discharge
