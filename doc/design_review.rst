@@ -59,7 +59,7 @@ Findings of the plan's review
    * - F3
      - divider pole leaves a slow tail
      - job: t_settle_ns at slow_hot
-     - not met on the extracted core: 8.111 ns at slow_hot (code 12) against 8.0; typ 6.884, slow_cold 6.433, fast_cold 5.343, fast_hot 7.084 ns (CI4, job). The divider is compensated (Design failures, item 5) and the trim branches are rhigh (item 8b); the extraction's output capacitance slowed the loop (item 8g). Pending (mdac:spec:settling) with its three attempts
+     - not met on the extracted core: 8.447 ns at slow_hot (code 12) against 8.0, the worst of six +-0.4 V steps taken after each decision (7.857 ns after the best history); typ 6.819, slow_cold 6.717, fast_cold 5.259, fast_hot 7.070 ns (CI9, job; one history read 8.111 ns at slow_hot in CI4 to CI8). The divider is compensated (Design failures, item 5) and the trim branches are rhigh (item 8b); the extraction's output capacitance slowed the loop (item 8g). Pending (mdac:spec:settling) with its three attempts
    * - F4
      - headroom and common mode at slow_cold
      - headroom: margins at +-0.3 V a side, vcm
@@ -106,11 +106,11 @@ Cases of the second reading
    * - 3
      - the registered code can differ from the reference used
      - mdac_sw
-     - fixed in the stage: mdac_sw takes both rails of each comparator (their difference is the valid signal) and holds each decision in a set-reset latch from one valid decision to the next; the stage's dh, dl are those held codes. Registering them on p2's fall belongs to mdac_ctrl, not built yet (pending)
+     - fixed in the stage: mdac_sw takes both rails of each comparator (their difference is the valid signal) and holds each decision in a set-reset latch from one valid decision to the next; the stage's dh, dl are those held codes. Registering them on p2's fall is mdac_ctrl's (rtl/mdac_ctrl.sv): d = dh + dl on p2's fall, reset to 01; logic_bench 0 failures of 536 checks (CI8)
    * - 4
      - the job bench never made a 0.4 V step
      - job: +-0.4 V inputs held 20 ns
-     - fixed: t_settle_ns is read at the +-0.4 V levels against the residue after the hold
+     - fixed: t_settle_ns is read at the +-0.4 V levels against the residue after the hold, each level converted after a decision of -1, 0 and +1 (the worst of six; CI9)
 
 Cases of the second reading: each case as found
 -----------------------------------------------
@@ -137,7 +137,7 @@ second reading), which names the runs and their results.
    reference the multiplexer applies once it decides. The multiplexer now
    sees both outputs of each comparator (their difference is the valid
    signal) and each decision is held in a latch until the next one; the
-   register of the logic (not built yet) takes the held code on the fall
+   register of the logic (rtl/mdac_ctrl.sv) takes the held code on the fall
    of p2.
 
 4. **No 0.4 V step in the job bench.** With the outputs shorted in every
@@ -217,7 +217,7 @@ Findings of the review of the second plan
    * - R5
      - CI does not fit 30 minutes
      - bench times; the whole CI
-     - one transient a trim (all codes, the trim sources stepped during p1, one warm-up), an estimate from the amplifier alone and a window of three codes, no latch run or loop gain in mismatch samples; the small-signal decks start from the transient's state (3 s a deck, where a failed operating point cost about 4 minutes: Design failures, item 30h); a nominal trim 3.5 minutes at typ alone (was 7.5 to 10.8); the whole CI 60.0 minutes (CI7) and 51.0 minutes (CI8, with the model, logic and flow), over 30: pending (ci_time)
+     - one transient a trim (all codes, the trim sources stepped during p1, one warm-up), an estimate from the amplifier alone and a window of three codes, no latch run or loop gain in mismatch samples; the small-signal decks start from the transient's state (3 s a deck, where a failed operating point cost about 4 minutes: Design failures, item 30h); a nominal trim 3.5 minutes at typ alone (was 7.5 to 10.8); the whole CI 60.0 minutes (CI7), 51.0 minutes (CI8, with the model, logic and flow) and 50.2 minutes (CI9, the job bench with six steps), over 30: pending (ci_time)
 
 Crossing corners
 ----------------
@@ -546,7 +546,7 @@ Drawn core
    * - extracted stage
      - every locked row on the extracted core
      - signoff run signoff/mdac.toml: mdac_caps and ppfamp by their [[cell]] layout keys, the other cells as schematics
-     - met at their corners (CI7, and CI8 with the same figures): job, job_typ, gain, gain_mismatch (40 of 40; MM40 the same), dc_gain, phase_margin, no_latch, supply_current (1.1063 mA), comp_offset (29.6 mV, 3 sigma); with the model (CI8): sndr 48.647 to 49.356 dB, model_gain 0.0230 to 0.0585 %; not met: settling 8.111 ns at slow_hot (pending)
+     - met at their corners (CI7, and CI8 with the same figures): job, job_typ, gain, gain_mismatch (40 of 40; MM40 the same), dc_gain, phase_margin, no_latch, supply_current (1.1063 mA), comp_offset (29.6 mV, 3 sigma); with the model (CI8): sndr 48.647 to 49.356 dB, model_gain 0.0230 to 0.0585 %; not met: settling 8.447 ns at slow_hot over six step histories (CI9; pending)
 
 Cell notes
 ----------

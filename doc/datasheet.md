@@ -90,30 +90,32 @@ The benches drive the stage as follows at every corner.
 
 Each row of the specification as the sign-off judges it: the limit, the
 value at the worst corner, where it comes from (extracted core, schematic,
-model, logic or flow) and the run that made it.
+model, logic or flow) and the run that made it. CI8 and CI9 gave the same
+figure for every row but the job bench's, whose steps CI9 takes after
+three histories.
 
 | row | limit | value | worst corner | source | run | status |
 |---|---|---|---|---|---|---|
-| job | <= 1.0 LSB | 0.6439 LSB (0.2478 to 0.6439) | slow_hot | extracted core | CI8 | met |
-| job_typ | <= 1.0 LSB | 0.3363 LSB | typ | extracted core | CI8 | met |
-| gain | 1.984 to 2.016 | 1.984792 (1.9848 to 1.9932 over the corners) | slow_hot | extracted core | CI8 | met |
-| gain_mismatch | >= 0.975 (share of 40 samples) | 1 (40 of 40) | slow_cold, 40 samples | extracted core | CI8 | met |
-| dc_gain | >= 501.2 V/V | 586.67 V/V | slow_hot | extracted core | CI8 | met |
-| phase_margin | >= 60 deg | 94.75 deg | fast_hot | extracted core | CI8 | met |
-| no_latch | <= 0 | 0 | all | extracted core | CI8 | met |
-| settling | <= 8.0 ns | 8.111 ns | slow_hot | extracted core | CI8 | not met: pending |
-| settling_stretch | <= 6.5 ns (stretch) | 8.111 ns | slow_hot | extracted core | CI8 | not met (stretch) |
-| sndr | >= 46 dB | 48.647 dB (48.647 to 49.356) | slow_hot | model, its terms from block runs on the extracted core | CI8 | met |
-| sndr_stretch | >= 48 dB (stretch) | 48.647 dB | slow_hot | model | CI8 | met |
-| model_gain | <= 0.2 % | 0.0585 % (0.0230 to 0.0585) | fast_cold | model against the extracted core | CI8 | met |
-| supply_current | <= 1.2 mA | 1.1063 mA | typ | extracted core | CI8 | met |
-| comp_offset | <= 100 mV (3 sigma of 40 samples) | 29.596 mV (samples -28.5 to +29.6) | typ, 40 samples | schematic (sacomp and refladder; no drawn cell in the bench) | CI8 | met |
-| logic_bench | <= 0 failures | 0 (536 checks) | typ (runs once) | logic: RTL around the model, Icarus | CI8 | met |
-| logic_reset | <= 0 unknown outputs | 0 | typ (runs once) | logic: RTL, Icarus | CI8 | met |
-| flow_drc | <= 0 violations | 0 | typ (runs once) | flow: routed mdac_ctrl | CI8 | met |
-| flow_setup | >= 0 ns | 3.9015 ns (slow; fast 4.4116) | slow Liberty | flow: routed mdac_ctrl, OpenSTA | CI8 | met |
-| flow_hold | >= 0 ns | 0.1021 ns (fast; slow 0.5050) | fast Liberty | flow: routed mdac_ctrl, OpenSTA | CI8 | met |
-| flow_derate | >= 5 % | 5.00 % | both | flow: the derate OpenSTA applied | CI8 | met |
+| job | <= 1.0 LSB | 0.6736 LSB (0.2629 to 0.6736) | slow_hot | extracted core | CI9 | met |
+| job_typ | <= 1.0 LSB | 0.3381 LSB | typ | extracted core | CI9 | met |
+| gain | 1.984 to 2.016 | 1.984792 (1.9848 to 1.9932 over the corners) | slow_hot | extracted core | CI8, CI9 | met |
+| gain_mismatch | >= 0.975 (share of 40 samples) | 1 (40 of 40) | slow_cold, 40 samples | extracted core | CI8, CI9 | met |
+| dc_gain | >= 501.2 V/V | 586.67 V/V | slow_hot | extracted core | CI8, CI9 | met |
+| phase_margin | >= 60 deg | 94.75 deg | fast_hot | extracted core | CI8, CI9 | met |
+| no_latch | <= 0 | 0 | all | extracted core | CI8, CI9 | met |
+| settling | <= 8.0 ns | 8.447 ns (worst of six steps; 7.857 after the best history) | slow_hot | extracted core | CI9 | not met: pending |
+| settling_stretch | <= 6.5 ns (stretch) | 8.447 ns | slow_hot | extracted core | CI9 | not met (stretch) |
+| sndr | >= 46 dB | 48.647 dB (48.647 to 49.356) | slow_hot | model, its terms from block runs on the extracted core | CI8, CI9 | met |
+| sndr_stretch | >= 48 dB (stretch) | 48.647 dB | slow_hot | model | CI8, CI9 | met |
+| model_gain | <= 0.2 % | 0.0585 % (0.0230 to 0.0585) | fast_cold | model against the extracted core | CI8, CI9 | met |
+| supply_current | <= 1.2 mA | 1.1063 mA | typ | extracted core | CI8, CI9 | met |
+| comp_offset | <= 100 mV (3 sigma of 40 samples) | 29.596 mV (samples -28.5 to +29.6) | typ, 40 samples | schematic (sacomp and refladder; no drawn cell in the bench) | CI8, CI9 | met |
+| logic_bench | <= 0 failures | 0 (536 checks) | typ (runs once) | logic: RTL around the model, Icarus | CI8, CI9 | met |
+| logic_reset | <= 0 unknown outputs | 0 | typ (runs once) | logic: RTL, Icarus | CI8, CI9 | met |
+| flow_drc | <= 0 violations | 0 | typ (runs once) | flow: routed mdac_ctrl | CI8, CI9 | met |
+| flow_setup | >= 0 ns | 3.9015 ns (slow; fast 4.4116) | slow Liberty | flow: routed mdac_ctrl, OpenSTA | CI8, CI9 | met |
+| flow_hold | >= 0 ns | 0.1021 ns (fast; slow 0.5050) | fast Liberty | flow: routed mdac_ctrl, OpenSTA | CI8, CI9 | met |
+| flow_derate | >= 5 % | 5.00 % | both | flow: the derate OpenSTA applied | CI8, CI9 | met |
 
 The per-corner figures behind the transistor rows follow in sections 5
 to 9; `make results` prints both tables from the run folders.
@@ -323,7 +325,8 @@ Gain, signed chord a0 and signed small-signal a0 per measured code at typ
 ![trim at typ](plots/trim_typ.png)
 
 The residue's approach to its long-hold value after the +0.4 V and
--0.4 V steps at slow_hot (run CI8, bench job):
+-0.4 V steps at slow_hot, each after a decision of -1, 0 and +1 (run CI9,
+bench job):
 
 ![settling at slow_hot](plots/settle.png)
 
@@ -353,6 +356,17 @@ The runs that made the figures above, with their command and commit.
   SIGNOFF OPEN, mdac SIGNOFF OPEN (17 of 18 rows met; settling pending;
   the three faults caught), mdac_caps and ppfamp SIGNOFF PASS; exit 0,
   3060 s in all. Its trims and job benches gave CI7's figures.
+- CI9: `bash .ci/run` on a clean clone of commit 7165b48 (the job bench
+  with six step histories) with an empty HOME, on 8 cores with nothing
+  else running: `make test` (117 passed), `make layout`, then the
+  sign-off of every configuration: crossings SIGNOFF OPEN, mdac SIGNOFF
+  OPEN (17 of 18 rows met; settling pending at 8.447 ns; the three faults
+  caught), mdac_caps and ppfamp SIGNOFF PASS; exit 0, 3012 s in all. Every
+  row but the job bench's gave CI8's figure.
+- JOB6: `signoff sim -j 1 signoff/mdac.toml job --corner slow_hot
+  --samples 0` on the files of commit 7165b48 (8.447 ns, as CI9).
+- STAGE1: `make stage` on the files of commit 7165b48, beside JOB6: the
+  log followed live, exit 0 (0.3381 LSB, 6.819 ns at typ, as CI9).
 - LONG8: `make model-long` (`python3 -m model.long` on CI8's run folder,
   16384 points a corner) on commit 1dec987.
 - CI7: `bash .ci/run` on a clean clone of commit 837834a with an empty
@@ -382,28 +396,29 @@ The runs that made the figures above, with their command and commit.
 
 ## 15 Bench times
 
-The time each bench takes, from the file times of CI8 on 8 cores (each
+The time each bench takes, from the file times of CI9 on 8 cores (each
 ngspice run on one core, nothing else running), unless the run column
 says otherwise.
 
 | bench | time | run |
 |---|---|---|
-| nominal trim (one transient of three codes, two or three small-signal runs, the latch run and the loop gain) | 4.5 to 6.1 minutes a corner | CI8 |
+| nominal trim (one transient of three codes, two or three small-signal runs, the latch run and the loop gain) | 4.5 to 5.8 minutes a corner | CI9 |
 | nominal trim at typ, alone | 3.5 minutes | SP_TYP |
-| trim of a mismatch sample (no latch run or loop gain) | 3.0 to 6.5 minutes, median 3.5 (27 samples in one transient, 13 in two; each small-signal deck about 3 s) | CI8 |
-| job (its own trim, then 24 conversions) | 11.9 to 13.3 minutes a corner, most of it the 601 ns transient at 0.1 ns | CI8 |
-| model (its own trim, the block runs, 4096 points in Icarus) | 3.7 to 4.5 minutes a corner (block runs about 15 s, Icarus about 5 s) | CI8 |
-| power | 4.2 minutes | CI8 |
-| offset | 0.1 to 0.2 minutes a sample, 40 samples | CI8 |
-| logic | 1 s | CI8 |
-| flow | 55 s | CI8 |
-| the three faults | 653 s (the model fault reruns the model bench at five corners) | CI8 |
-| crossings configuration | 160 s of spec | CI8 |
-| the whole .ci/run | 51.0 minutes, against the 30 aimed at (pending, ci_time) | CI8 |
+| trim of a mismatch sample (no latch run or loop gain) | 2.7 to 6.2 minutes, median 3.6 (27 samples in one transient, 13 in two; each small-signal deck about 3 s) | CI9 |
+| job (its own trim, then 28 conversions) | 13.4 to 14.6 minutes a corner, most of it the 761 ns transient at 0.1 ns | CI9 |
+| job at typ (`make stage`, one other ngspice run beside it) | trim 3.3 minutes, then the transient 11.1 minutes | STAGE1 |
+| model (its own trim, the block runs, 4096 points in Icarus) | 3.3 to 3.7 minutes a corner (block runs about 15 s, Icarus about 5 s) | CI9 |
+| power | 3.5 minutes | CI9 |
+| offset | 0.1 to 0.2 minutes a sample, 40 samples | CI9 |
+| logic | 1 s | CI9 |
+| flow | 55 s | CI9 |
+| the three faults | 604 s (the model fault reruns the model bench at five corners) | CI9 |
+| crossings configuration | 160 s of spec | CI9 |
+| the whole .ci/run | 50.2 minutes (CI9), 51.0 (CI8), against the 30 aimed at (pending, ci_time) | CI9, CI8 |
 
-The sign-off of signoff/mdac.toml spends 2213 s on its rows and 653 s on
-its faults (CI8). Of the CPU time of its rows, the 45 trims take 196
-minutes, the five job benches 63 and the five model benches 20: about 300
+The sign-off of signoff/mdac.toml spends 2214 s on its rows and 604 s on
+its faults (CI9). Of the CPU time of its rows, the 45 trims take 194
+minutes, the five job benches 70 and the five model benches 17: about 300
 CPU-minutes in all, so on 2 cores the run would take over two and a half
 hours.
 
@@ -431,10 +446,18 @@ the Design review table gives their findings and budgets.
 | bootsw: on-resistance flatness (%) | 7.18347 | 8.88218 | 15.9373 | 6.40545 | 9.42672 |
 | clkgen: supply current (uA) | 66.7526 | 58.9317 | 59.1545 | 75.2167 | 76.4606 |
 
-The job bench's own figures per corner (run CI8):
+The job bench's own figures per corner (run CI9). Each +-0.4 V step is
+converted three times, right after a level whose decision D is -1, 0 and
++1; the settling figure is the worst of the six:
 
 | figure | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| job: reconstruction error (LSB of 8 bits) | 0.3363 | 0.6439 | 0.3766 | 0.2478 | 0.4676 |
-| job: settling of the +-0.4 V steps (ns) | 6.884 | 8.111 | 6.433 | 5.343 | 7.084 |
+| job: reconstruction error (LSB of 8 bits) | 0.3381 | 0.6736 | 0.3822 | 0.2629 | 0.4693 |
+| job: settling, worst of the six steps (ns) | 6.819 | 8.447 | 6.717 | 5.259 | 7.070 |
+| +0.4 V after D = -1 (ns) | 6.487 | 7.931 | 6.409 | 5.101 | 6.740 |
+| +0.4 V after D = 0 (ns) | 6.712 | 8.331 | 6.664 | 5.227 | 6.926 |
+| +0.4 V after D = +1 (ns) | 6.681 | 8.232 | 6.611 | 5.230 | 6.871 |
+| -0.4 V after D = -1 (ns) | 6.468 | 7.857 | 6.220 | 5.030 | 6.771 |
+| -0.4 V after D = 0 (ns) | 6.731 | 8.285 | 6.576 | 5.208 | 6.987 |
+| -0.4 V after D = +1 (ns) | 6.819 | 8.447 | 6.717 | 5.259 | 7.070 |
 | job: trim code chosen | 7 | 12 | 5 | 2 | 7 |
