@@ -224,6 +224,12 @@ class Schedule:
 # settling and keeps 0.1 ns.
 STEP_TRIM = "0.25n"
 STEP_FINE = "0.1n"
+# The transients solve with KLU: the typ trim transient (codes 7 to 9) took
+# 111 s against 141 s with the default sparse solver, on the same 2378 time
+# points, every saved node within 1 nV (Design failures, item 47). The DC
+# and small-signal decks (trim/smallsig.py) keep the default solver: KLU's
+# operating point failed there (typ, code 8).
+KLU = ".option klu"
 
 
 def deck(schedule, header, netlist, title="niala-mdac two-stage bench",
@@ -256,6 +262,7 @@ Bvn vinn_s 0 V = v(vcm) - v(vd)
 Ik voutn voutp PWL({schedule.pwl_kick()})
 * --- control ---
 {options}
+{KLU}
 .tran {step} {schedule.t_end * 1e9:.3f}n uic
 .control
 {saves}

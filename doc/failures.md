@@ -589,3 +589,16 @@ CORNER`.
     switches of D = +1 at a tenth of their width; at slow_hot the
     transistors' gain fell to 1.9314 against the model's 1.9881 (gain
     error 2.94 %; model bench in a scratch copy).
+
+47. **The trim transient ran a fifth slower than it had to.**
+    Scratch runs of the typ trim transient of run CI9 (codes 7 to 9, 261
+    ns, one core each, four at once): 141 s as run; 138 s saving only the
+    read vectors (no state, 155 MB against 561 MB); 111 s with KLU, on the
+    same 2378 time points, every saved node within 0.6 nV of the sparse
+    solver's; 99 s with trapezoidal integration, whose readings moved (gain
+    of code 7 1.992078 against 1.992201, chord a0 959.6 against 966.6).
+    *Cause:* the default sparse solver on the two-stage netlist. *Fix:* the
+    transients solve with KLU; the DC and small-signal decks keep the
+    default solver, since KLU's operating point failed there (typ, code 8).
+    Trapezoidal integration is not taken: gear is what kept SG13G2's
+    'timestep too small' away, and its readings differ.
