@@ -11,8 +11,8 @@ their extraction. What is open stands in signoff/pending.
 
 The Datasheet (doc/) gives the pins, the operating conditions, every row
 of the specification with its run, the curves and each bench's time.
-Each figure names its run; the sign-offs behind them are runs CI8 and
-CI9, on the extracted core (Datasheet, section 14: Runs).
+Each figure names its run; the sign-offs behind them are runs CI8, CI9
+and CI10, on the extracted core (Datasheet, section 14: Runs).
 
 ## Block diagram
 

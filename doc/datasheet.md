@@ -356,6 +356,11 @@ The runs that made the figures above, with their command and commit.
   SIGNOFF OPEN, mdac SIGNOFF OPEN (17 of 18 rows met; settling pending;
   the three faults caught), mdac_caps and ppfamp SIGNOFF PASS; exit 0,
   3060 s in all. Its trims and job benches gave CI7's figures.
+- CI10: `bash .ci/run` on a clean clone of commit ecc65fd (the transients
+  solved with KLU) with an empty HOME, on 8 cores with nothing else
+  running: `make test` (122 passed), `make layout`, then the sign-off of
+  every configuration with CI9's verdicts, every row's figure identical to
+  CI9's (spec/values.csv), the three faults caught; exit 0, 2726 s in all.
 - CI9: `bash .ci/run` on a clean clone of commit 7165b48 (the job bench
   with six step histories) with an empty HOME, on 8 cores with nothing
   else running: `make test` (117 passed), `make layout`, then the
@@ -396,31 +401,31 @@ The runs that made the figures above, with their command and commit.
 
 ## 15 Bench times
 
-The time each bench takes, from the file times of CI9 on 8 cores (each
+The time each bench takes, from the file times of CI10 on 8 cores (each
 ngspice run on one core, nothing else running), unless the run column
 says otherwise.
 
 | bench | time | run |
 |---|---|---|
-| nominal trim (one transient of three codes, two or three small-signal runs, the latch run and the loop gain) | 4.5 to 5.8 minutes a corner | CI9 |
+| nominal trim (one transient of three codes, two or three small-signal runs, the latch run and the loop gain) | 4.5 to 5.4 minutes a corner | CI10 |
 | nominal trim at typ, alone | 3.5 minutes | SP_TYP |
-| trim of a mismatch sample (no latch run or loop gain) | 2.7 to 6.2 minutes, median 3.6 (27 samples in one transient, 13 in two; each small-signal deck about 3 s) | CI9 |
-| job (its own trim, then 28 conversions) | 13.4 to 14.6 minutes a corner, most of it the 761 ns transient at 0.1 ns | CI9 |
+| trim of a mismatch sample (no latch run or loop gain) | 2.3 to 6.5 minutes, median 3.5 (27 samples in one transient, 13 in two; each small-signal deck about 3 s) | CI10 |
+| job (its own trim, then 28 conversions) | 13.7 to 14.9 minutes a corner, most of it the 761 ns transient at 0.1 ns | CI10 |
 | job at typ (`make stage`, one other ngspice run beside it) | trim 3.3 minutes, then the transient 11.1 minutes | STAGE1 |
-| model (its own trim, the block runs, 4096 points in Icarus) | 3.3 to 3.7 minutes a corner (block runs about 15 s, Icarus about 5 s) | CI9 |
-| power | 3.5 minutes | CI9 |
-| offset | 0.1 to 0.2 minutes a sample, 40 samples | CI9 |
-| logic | 1 s | CI9 |
-| flow | 55 s | CI9 |
-| the three faults | 604 s (the model fault reruns the model bench at five corners) | CI9 |
-| crossings configuration | 160 s of spec | CI9 |
-| the whole .ci/run | 50.2 minutes (CI9), 51.0 (CI8), against the 30 aimed at (pending, ci_time) | CI9, CI8 |
+| model (its own trim, the block runs, 4096 points in Icarus) | 2.8 to 3.1 minutes a corner (block runs about 15 s, Icarus about 5 s) | CI10 |
+| power | 3.3 minutes | CI10 |
+| offset | 0.1 minutes a sample, 40 samples | CI10 |
+| logic | 1 s | CI10 |
+| flow | 57 s | CI10 |
+| the three faults | 492 s (the model fault reruns the model bench at five corners) | CI10 |
+| crossings configuration | 168 s of spec | CI10 |
+| the whole .ci/run | 45.4 minutes (CI10), 50.2 (CI9, the sparse solver), against the 30 aimed at (pending, ci_time) | CI10, CI9 |
 
-The sign-off of signoff/mdac.toml spends 2214 s on its rows and 604 s on
-its faults (CI9). Of the CPU time of its rows, the 45 trims take 194
-minutes, the five job benches 70 and the five model benches 17: about 300
-CPU-minutes in all, so on 2 cores the run would take over two and a half
-hours.
+The sign-off of signoff/mdac.toml spends 2039 s on its rows and 492 s on
+its faults (CI10; 2214 s and 604 s in CI9 with the sparse solver). Of
+the CPU time of its rows, the 45 trims take 172 minutes, the five job
+benches 71 and the five model benches 14: about 270 CPU-minutes in all,
+so on 2 cores the run would take over two hours.
 
 The crossings configuration alone, on two cores (run CROSS1), took 449 s;
 its benches alone with `signoff sim signoff/crossings.toml BENCH

@@ -601,4 +601,8 @@ CORNER`.
     transients solve with KLU; the DC and small-signal decks keep the
     default solver, since KLU's operating point failed there (typ, code 8).
     Trapezoidal integration is not taken: gear is what kept SG13G2's
-    'timestep too small' away, and its readings differ.
+    'timestep too small' away, and its readings differ. Under the CI's
+    load (eight runs at once) the gain is smaller: CI10 with KLU against
+    CI9 without, the same figures in every row, the 45 trims 172 against
+    194 CPU-minutes, the model benches 14 against 17, the job benches 71
+    against 70; the whole CI 45.4 against 50.2 minutes.
