@@ -217,7 +217,7 @@ Findings of the review of the second plan
    * - R5
      - CI does not fit 30 minutes
      - bench times; the whole CI
-     - one transient a trim (all codes, the trim sources stepped during p1, one warm-up), an estimate from the amplifier alone and a window of three codes, no latch run or loop gain in mismatch samples; the small-signal decks start from the transient's state (3 s a deck, where a failed operating point cost about 4 minutes: Design failures, item 30h); a nominal trim 3.5 minutes at typ alone (was 7.5 to 10.8); the whole CI 60.0 minutes (CI7), 51.0 minutes (CI8, with the model, logic and flow) 50.2 minutes (CI9, the job bench with six steps) and 45.4 minutes (CI10, transients with KLU), over 30: pending (ci_time)
+     - one transient a trim (all codes, the trim sources stepped during p1, one warm-up), an estimate from the amplifier alone and a window of three codes, no latch run or loop gain in mismatch samples; the small-signal decks start from the transient's state (3 s a deck, where a failed operating point cost about 4 minutes: Design failures, item 30h); a nominal trim 3.5 minutes at typ alone (was 7.5 to 10.8); the whole CI 60.0 minutes (CI7), 51.0 minutes (CI8, with the model, logic and flow), 50.2 minutes (CI9, the job bench with six steps) and 45.4 minutes (CI10, transients with KLU), over 30: pending (ci_time)
 
 Crossing corners
 ----------------
