@@ -51,38 +51,37 @@ def levels():
 
 
 # the +-0.4 V steps, each right after a level of the list whose decision
-# is -1, 0 or +1 (75 mV or more from a threshold): (step, level before it)
-STEPS = [(0.4, -0.175), (0.4, -0.025), (0.4, 0.175),
-         (-0.4, 0.275), (-0.4, 0.025), (-0.4, -0.275)]
-D_OF = {-0.175: -1, -0.025: 0, 0.175: 1, 0.275: 1, 0.025: 0, -0.275: -1}
+# is -1, 0 or +1 (75 mV or more from a threshold):
+# (step, level before it, that level's decision)
+STEPS = [(0.4, -0.175, -1), (0.4, -0.025, 0), (0.4, 0.175, 1),
+         (-0.4, 0.275, 1), (-0.4, 0.025, 0), (-0.4, -0.275, -1)]
 
 
 def schedule(code):
     """The job's schedule: the levels, each step after its level. Returns
-    (Schedule, [(step conversion, conversion before it)])."""
+    (Schedule, [(step conversion, conversion before it, its decision)])."""
     convs, steps = [], []
     for v in levels():
         c = bench.Conversion(v, code=code)
         convs.append(c)
-        for vs, before in STEPS:
+        for vs, before, d in STEPS:
             if abs(v - before) < 1e-9:
                 s = bench.Conversion(vs, hold=HOLD, code=code)
                 convs.append(s)
-                steps.append((s, c))
+                steps.append((s, c, d))
     if len(steps) != len(STEPS):
         raise bench.BenchError("job: a step's level before it is not in the list")
     return bench.Schedule(convs), steps
 
 
-def step_name(step, before):
-    d = D_OF[round(before.vin, 6)]
+def step_name(step, d):
     return f"ts_{'p' if step.vin > 0 else 'm'}04_d{'m1' if d < 0 else ('p1' if d > 0 else '0')}_ns"
 
 
 def settle_time(w, conv):
     """From p2's rise (v(xdut.p2) crossing vdd/2) to the last time the
     residue is more than SETTLE_V from its value at the end of the hold."""
-    t_end = conv.p2_start + (bench.T_CYCLE - bench.T_P1) + conv.hold - 0.2e-9
+    t_end = conv.t_hold
     final = w.vres(t_end)
     half = 0.5 * float(w.v["clk"].max())
     m = (w.t > conv.p2_start - 1e-9) & (w.t < t_end)
@@ -109,7 +108,7 @@ def main():
     if not folder:
         raise SystemExit("SIGNOFF_DIR is not set: run through signoff")
     code, _ = procedure.run(os.path.join(folder, "trim"),
-                            log=lambda m: print(m, file=sys.stderr))
+                            log=bench.log)
     sched, steps = schedule(code)
     bench.progress(f"job: trim code {code}; converting {len(sched.conversions)} input "
                    f"levels (mV): " + " ".join(f"{c.vin * 1e3:+.0f}" for c in sched.conversions))
@@ -117,7 +116,7 @@ def main():
                              step=bench.STEP_FINE)
     rows, worst = [], (0.0, None)
     for c in sched.conversions:
-        t_read = c.p2_start + (bench.T_CYCLE - bench.T_P1)
+        t_read = c.t_normal
         vres = w.vres(t_read)
         d = w.decision(t_read - 1e-9)
         rebuilt = (vres + d * bench.VREF) / 2
@@ -129,13 +128,12 @@ def main():
         if abs(err) > abs(worst[0]):
             worst = (err, c.vin)
     ts = {}
-    for step, before in steps:
-        t_read = before.p2_start + (bench.T_CYCLE - bench.T_P1)
-        d = w.decision(t_read - 1e-9)
-        if d != D_OF[round(before.vin, 6)]:
+    for step, before, d_want in steps:
+        d = w.decision(before.t_normal - 1e-9)
+        if d != d_want:
             raise bench.BenchError(f"job: the level {before.vin:+.3f} V before a step "
                                    f"decided D = {d:+d}, not the history it stands for")
-        ts[step_name(step, before)] = settle_time(w, step)[0]
+        ts[step_name(step, d)] = settle_time(w, step)[0]
     with open(os.path.join(folder, "job_table.csv"), "w") as f:
         f.write("vin,d,vres,rebuilt,err_lsb\n")
         for r in rows:

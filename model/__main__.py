@@ -28,17 +28,13 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from trim import procedure  # noqa: E402
+from trim import bench, procedure  # noqa: E402
 from trim.select import RangeExhausted, TrimError, gain  # noqa: E402
 
 from model import analysis, blocks  # noqa: E402
 
 N_POINTS = 4096
 VREF = 0.4
-
-
-def log(msg):
-    print(msg, file=sys.stderr)
 
 
 def main():
@@ -53,13 +49,13 @@ def main():
     # a trim whose range is exhausted at an end code is a measured outcome:
     # the model takes that code (the stage's best) and says so
     try:
-        code, trim = procedure.run(os.path.join(folder, "trim"), log=log)
+        code, trim = procedure.run(os.path.join(folder, "trim"), log=bench.log)
         exhausted = 0
     except RangeExhausted as e:
         if e.code is None:
             raise
         code, trim, exhausted = e.code, e.trim, 1
-        log(f"# trim: {e}; the model takes code {code}")
+        bench.progress(f"trim: {e}; the model takes code {code}")
     r = trim.results[code]
     gain_tr = gain(r.measurement())
     a0 = r.a0

@@ -53,10 +53,6 @@ def gain_bounds():
     return rows[0]["min"], rows[0]["max"]
 
 
-def log(msg):
-    print(msg, file=sys.stderr)
-
-
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -65,9 +61,9 @@ def main():
     header, _ = bench.signoff_files()
     sample = bench.is_mismatch_sample(header)
     try:
-        code, trim = procedure.run(folder, log=log)
+        code, trim = procedure.run(folder, log=bench.log)
     except RangeExhausted as e:
-        log(f"trim failed: {e}")
+        bench.log(f"trim failed: {e}")
         procedure.write_table(os.path.join(folder, "trim_table.csv"), e.trim)
         print("gain_ok = 0")
         return 0
@@ -120,5 +116,5 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (bench.BenchError, TrimError) as e:
-        log(f"trim bench failed: {e}")
+        bench.log(f"trim bench failed: {e}")
         sys.exit(2)

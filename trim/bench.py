@@ -279,10 +279,15 @@ echo FINGERPRINT $&fp
 HEARTBEAT = 60           # s between progress lines of a long run
 
 
+def log(msg):
+    """A bench's log line, on stderr (the run's log under signoff)."""
+    print(msg, file=sys.stderr, flush=True)
+
+
 def progress(msg):
-    """Progress of the benches, on stderr (the run's log under signoff):
-    '#' lines, never of the form of a figure."""
-    print(f"# {msg}", file=sys.stderr, flush=True)
+    """Progress of the benches: '#' log lines, never of the form of a
+    figure."""
+    log(f"# {msg}")
 
 
 def run_ngspice(text, folder, name, what=None):

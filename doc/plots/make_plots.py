@@ -103,13 +103,12 @@ def settle(run):
     w = bench.Wave(os.path.join(folder, "wave.txt"), names)
     w.v = {n: w.v[f"v({n})"] for n in bench.SAVED}
     fig, ax = plt.subplots(figsize=(6, 3.4))
-    for c, before in steps:
+    for c, before, d in steps:
         t_end = c.p2_start + 10e-9 + c.hold - 0.2e-9
         fin = w.vres(t_end)
         m = (w.t > c.p2_start) & (w.t < t_end)
         t = (w.t[m] - c.p2_start) * 1e9
         err = np.abs(w.v["voutp"][m] - w.v["voutn"][m] - fin) * 1e3
-        d = job.D_OF[round(before.vin, 6)]
         ax.semilogy(t, np.maximum(err, 1e-3), lw=0.8,
                     label=f"vin = {c.vin:+.1f} V after D = {d:+d}")
     ax.axhline(1.0, color="r", lw=0.8, label="1 mV (0.25 % of 0.4 V)")
