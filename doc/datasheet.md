@@ -117,13 +117,19 @@ three histories.
 | flow_hold | >= 0 ns | 0.1021 ns (fast; slow 0.5050) | fast Liberty | flow: routed mdac_ctrl, OpenSTA | CI8, CI9 | met |
 | flow_derate | >= 5 % | 5.00 % | both | flow: the derate OpenSTA applied | CI8, CI9 | met |
 
+Settling is timed from p2's rise, which follows the clock's fall at the
+pin by clkgen's delay and the non-overlap, to the last time the residue
+is more than 1 mV from its value after a 20 ns longer hold.
+
 The per-corner figures behind the transistor rows follow in sections 5
 to 9; `make results` prints both tables from the run folders.
 
 ## 5 Trim codes per corner
 
 The foreground trim picks, at each corner, the valid code whose gain is
-nearest 2 (run CI8; TRIM5 and CI7 gave the same codes, gains and a0).
+nearest 2 (run CI8; TRIM5 and CI7 gave the same codes, gains and a0). The
+chosen code holds the gain row only at the supply and temperature at
+which it was picked, so the trim is run again whenever either changes.
 
 | figure | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
