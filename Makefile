@@ -14,6 +14,10 @@
 #   make flow      the logic through the kit's OpenROAD flow and OpenSTA (build/flow)
 #   make model-long  the model on 16384 points at each corner of the last signoff
 #                  run, from the terms its model bench took (build/signoff/mdac)
+#   make trim-range  the trim bench at the twelve crossings of 1.08 and 1.32 V,
+#                  -40 and 85 C with tt, ss and ff MOS (passives paired as in the
+#                  five corners), and ss at -40 C, 1.14 and 1.2 V
+#                  (build/signoff/trim_range.*; about 15 minutes on 8 cores)
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -22,7 +26,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 REVIEW := power offset noise gres cgd headroom bias_vdd metastable sacomp_speed bootsw clkgen
 
-.PHONY: test stage signoff review lock plots results clean layout logic flow model-long
+.PHONY: test stage signoff review lock plots results clean layout logic flow model-long trim-range
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := mdac_caps ppfamp
@@ -66,6 +70,17 @@ results:
 
 model-long:
 	$(PYTHON) -m model.long build/signoff/mdac 16384
+
+# the corner's process and passives, with the supply and temperature moved
+# (both runs go to the end; a condition where the trim finds no code fails
+# the target after them)
+trim-range:
+	@st=0; \
+	 $(SIGNOFF) sim -j $(JOBS) --out build/signoff/trim_range.crossings signoff/mdac.toml trim \
+	   --corner typ,slow_cold,fast_cold --at vdd=1.08,1.32 --at temp=-40,85 --samples 0 || st=1; \
+	 $(SIGNOFF) sim -j $(JOBS) --out build/signoff/trim_range.ss_cold signoff/mdac.toml trim \
+	   --corner slow_cold --at vdd=1.14,1.2 --samples 0 || st=1; \
+	 exit $$st
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 

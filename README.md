@@ -57,6 +57,7 @@ The logic and its flow alone, and the model on a longer record:
     make logic          # Icarus: the bench around the model, the reset test
     make flow           # the kit's OpenROAD flow, OpenSTA at slow and fast
     make model-long     # 16384 points at each corner of the last sign-off run
+    make trim-range     # the trim at the crossings of 1.08 and 1.32 V, -40 and 85 C
 
 The project needs `signoff`, the project's sign-off tool (`signoff help`):
 `make signoff` runs `signoff run` on every configuration in signoff/, and
@@ -80,7 +81,7 @@ datasheet's result tables) and `make plots` (doc/plots).
 | layout/ | mdac_caps.tcl and ppfamp.tcl (Magic Tcl placing the kit's generators, common centroid with dummies), gds_fix.py (KLayout: the layers Magic leaves out of rhigh) |
 | trim/ | the foreground trim procedure: select.py (the decision), procedure.py (stepping the codes), bench.py (the two-stage bench), prescan.py (the estimate from the amplifier alone), smallsig.py (small-signal gain and loop gain at the operating point), `python3 -m trim` (the trim bench) |
 | benches/ | ngspice decks and command benches: job, power, offset, noise, gres, cgd, headroom, bias_vdd, metastable, sacomp_speed, bootsw, clkgen, mdac_caps_ratio, ppfamp_gres |
-| signoff/ | mdac.toml (the stage), mdac_caps.toml and ppfamp.toml (the drawn cells, kind analog), crossings.toml (block benches at the crossing corners), mdac.limits.toml (locked copy of the specification's rows), pending (open items) |
+| signoff/ | mdac.toml (the stage), mdac_caps.toml and ppfamp.toml (the drawn cells, kind analog), crossings.toml (block benches at the crossing corners), trim_crossings.toml (the trim with slow and typical MOS at 1.32 V, -40 C), mdac.limits.toml (locked copy of the specification's rows), pending (open items) |
 | tests/ | test_select.py with synthetic gain-versus-code tables in tests/cases/, test_states.py (the reader of a transient's state), test_model.py (the model's measurements and short Icarus runs), test_logic.py (the logic runner and the reset test); planted faults in tests/faults/ |
 | model/ | mdac_stage.sv (the real-number SystemVerilog model of the stage), tb_sine.sv (its sine bench), analysis.py (back end, error correction, SNDR, settling fit), blocks.py (the block runs at the corner), `python3 -m model` (the model bench), long.py (the long record) |
 | rtl/ | mdac_ctrl.sv (the trim and stage-code registers), tb_mdac_ctrl.sv (the self-checking bench around the model), tb_reset.sv (the reset test), logic.py (the logic bench) |

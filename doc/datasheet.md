@@ -86,6 +86,41 @@ The benches drive the stage as follows at every corner.
 | load | the input of a copy of the stage (two-stage bench) |
 | mismatch | fixed seed, 40 samples where a row asks for them |
 
+The trim does not find a code over the whole of these ranges. With slow
+MOS at -40 C and a supply of 1.14 V or more, and with typical MOS at -40
+C and 1.32 V, code 0 is already over-cancelled: the trim stops with the
+range exhausted at its low end, and the gain, open-loop gain, phase
+margin and latch rows have no figure there. This holds at ss, -40 C,
+1.14, 1.2 and 1.32 V (wcs passives) and at tt, -40 C, 1.32 V (runs
+TRANGE1 and TRC1). At the other crossings of 1.08 and 1.32 V, -40 and 85
+C with tt, ss and ff MOS (passives paired with the MOS as in the five
+corners) it finds a code and every trim row is met (run TRANGE1):
+
+| MOS, passives | VDD (V) | temperature (C) | code | gain | a0 (V/V) | phase margin (deg) | latch |
+|---|---|---|---|---|---|---|---|
+| tt, typ | 1.08 | -40 | 10 | 1.992004 | 974.28 | 96.22 | 0 |
+| tt, typ | 1.32 | -40 | none: code 0 over-cancelled (chord a0 -1055.9, gain 2.006258) | | | | |
+| tt, typ | 1.08 | 85 | 13 | 1.985125 | 585.04 | 95.26 | 0 |
+| tt, typ | 1.32 | 85 | 5 | 1.990043 | 747.29 | 94.33 | 0 |
+| ss, wcs | 1.08 | -40 | 5 | 1.993180 | 1268.65 | 97.09 | 0 |
+| ss, wcs | 1.14 | -40 | none: code 0 over-cancelled (small-signal a0 -10354, chord +2326) | | | | |
+| ss, wcs | 1.20 | -40 | none: code 0 over-cancelled (chord a0 -1121.0, gain 2.005365) | | | | |
+| ss, wcs | 1.32 | -40 | none: code 0 over-cancelled (chord a0 -294.2, gain 2.022127) | | | | |
+| ss, wcs | 1.08 | 85 | 12 | 1.984792 | 586.67 | 95.23 | 0 |
+| ss, wcs | 1.32 | 85 | 3 | 1.991548 | 860.16 | 93.79 | 0 |
+| ff, bcs | 1.08 | -40 | 14 | 1.992024 | 981.47 | 95.90 | 0 |
+| ff, bcs | 1.32 | -40 | 2 | 1.993014 | 1106.87 | 95.27 | 0 |
+| ff, bcs | 1.08 | 85 | 14 | 1.986773 | 664.83 | 95.41 | 0 |
+| ff, bcs | 1.32 | 85 | 7 | 1.988114 | 632.87 | 94.75 | 0 |
+
+The cause is the supply: the amplifier has no common-mode feedback, so
+its output common mode follows vdd (0.496 to 0.649 V from 1.08 to 1.32 V
+with ss MOS at -40 C), and the cancellation moves by more than the 16
+codes span there: the amplifier alone has g_res +12.5 uS at code 0 at
+1.08 V and -28.3 uS at 1.32 V, against about 36 uS from code 0 to code
+15 (run GRES_X1). The rows stay open in signoff/pending (Design
+failures, item 8j).
+
 ## 4 Specification rows
 
 Each row of the specification as the sign-off judges it: the limit, the
