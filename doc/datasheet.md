@@ -391,6 +391,24 @@ halves, divider and trim units interleaved:
 
 The runs that made the figures above, with their command and commit.
 
+- TRC1: `signoff run -j 2 signoff/trim_crossings.toml` on commit
+  9e1ec1a (cells as in CI10): 0 of 4 rows, the trim at both corners
+  stopping with code 0 over-cancelled; 222 s.
+- TRANGE1: `make trim-range` on the cells of commit 9e1ec1a: the trim
+  bench at the twelve crossings and at ss, -40 C, 1.14 and 1.2 V; ten
+  of fourteen find a code.
+- GRES_X1: `signoff sim -j 8 signoff/mdac.toml gres --corner
+  typ,slow_cold,fast_cold --at vdd=1.08,1.2,1.32 --at temp=-40,27,85
+  --samples 0` on the cells of commit 9e1ec1a (extracted amplifier).
+- ATT1, ATT2, ATT3: the three attempts of Design failures, item 8j, each
+  a scratch copy of commit 9e1ec1a with cells/ppfamp.spice changed as
+  that item says: `signoff sim -j 8 --schematic signoff/mdac.toml trim
+  --corner typ,slow_cold,fast_cold --at vdd=1.08,1.32 --at
+  temp=-40,85 --samples 0`, and at slow_cold with `--at vdd=1.2`.
+- BASE_S: the same command on the unchanged cells at typ and slow_hot:
+  the trim picks a code, and the loop-gain deck reads T at 10 kHz of
+  -349.1 and -362.7 on the schematic amplifier, so no phase margin.
+
 - CI8: `bash .ci/run` on a clean clone of commit 1dec987 with an empty
   HOME, on 8 cores with nothing else running: `make test` (117 passed),
   `make layout`, then the sign-off of every configuration: crossings
