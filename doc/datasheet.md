@@ -391,6 +391,13 @@ halves, divider and trim units interleaved:
 
 The runs that made the figures above, with their command and commit.
 
+- CI11: `bash .ci/run` on a clean clone of commit 920c6d9 with an empty
+  HOME, on 8 cores with nothing else running: `make test` (122 passed),
+  `make layout`, then every configuration: crossings, mdac (17 of 18
+  rows, settling pending at 8.447 ns; the three faults caught) and
+  trim_crossings (0 of 4 rows, pending) SIGNOFF OPEN, mdac_caps and
+  ppfamp SIGNOFF PASS; every row of mdac at CI10's figure; exit 0,
+  2778 s in all.
 - TRC1: `signoff run -j 2 signoff/trim_crossings.toml` on commit
   9e1ec1a (cells as in CI10): 0 of 4 rows, the trim at both corners
   stopping with code 0 over-cancelled; 222 s.
@@ -478,7 +485,8 @@ says otherwise.
 | flow | 57 s | CI10 |
 | the three faults | 492 s (the model fault reruns the model bench at five corners) | CI10 |
 | crossings configuration | 168 s of spec | CI10 |
-| the whole .ci/run | 45.4 minutes (CI10), 50.2 (CI9, the sparse solver), against the 30 aimed at (pending, ci_time) | CI10, CI9 |
+| trim_crossings configuration (two trims) | 138 s of spec | CI11 |
+| the whole .ci/run | 46.3 minutes (CI11), 45.4 (CI10, before trim_crossings), 50.2 (CI9, the sparse solver), against the 30 aimed at (pending, ci_time) | CI11, CI10, CI9 |
 
 The sign-off of signoff/mdac.toml spends 2039 s on its rows and 492 s on
 its faults (CI10; 2214 s and 604 s in CI9 with the sparse solver). Of
