@@ -401,9 +401,11 @@ The runs that made the figures above, with their command and commit.
 - TRC1: `signoff run -j 2 signoff/trim_crossings.toml` on commit
   9e1ec1a (cells as in CI10): 0 of 4 rows, the trim at both corners
   stopping with code 0 over-cancelled; 222 s.
-- TRANGE1: `make trim-range` on the cells of commit 9e1ec1a: the trim
-  bench at the twelve crossings and at ss, -40 C, 1.14 and 1.2 V; ten
-  of fourteen find a code.
+- TRANGE1: the two `signoff sim` commands of `make trim-range` on the
+  cells of commit 9e1ec1a, the second started by hand once the first
+  had stopped the target (the target now runs both before it fails):
+  the trim bench at the twelve crossings and at ss, -40 C, 1.14 and
+  1.2 V; ten of fourteen find a code.
 - GRES_X1: `signoff sim -j 8 signoff/mdac.toml gres --corner
   typ,slow_cold,fast_cold --at vdd=1.08,1.2,1.32 --at temp=-40,27,85
   --samples 0` on the cells of commit 9e1ec1a (extracted amplifier).

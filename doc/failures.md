@@ -178,38 +178,39 @@ CORNER`.
    common-mode feedback the output common mode follows vdd (0.496 to
    0.649 V at ss, -40 C), and g_res at code 0 falls 35 to 43 uS from
    1.08 to 1.32 V at every MOS corner and temperature (run GRES_X1): the
-   pair's gds falls about 20 uS as its Vds rises, the loads' gds 5 to
-   10 uS, and gmp*k rises about 12 uS with the pair's current (operating
+   pair's gds falls about 20 uS as its Vds rises, the loads' gds 5 to 10
+   uS, and gmp*k rises about 12 uS with the pair's current (operating
    points of the amplifier alone, schematic, scratch). The five corners
-   hide it, since fast MOS (more g_res) sits at 1.32 V and slow MOS at 1.08 V;
-   the crossings add supply, temperature and process, about 100 uS of
-   drift at code 0 against 35 to 83 uS from code 0 to code 15. The step
-   cannot grow: with the compression at slow_hot (1.0e-3 in 1/a0) a step
-   of at most 0.48 of gm/500 keeps the chord above 501.2 wherever the
-   cancellation falls, and the step there is already 0.45.
-   Three attempts, each through the trim bench on a scratch copy at the
-   twelve crossings and ss, -40 C, 1.2 V (schematic ppfamp, since none
-   is drawn; the loop-gain deck reads no phase margin on the schematic
-   amplifier, as on the unchanged one, run BASE_S):
+   hide it, since fast MOS (more g_res) sits at 1.32 V and slow MOS at
+   1.08 V; the crossings add supply, temperature and process, about 100
+   uS of drift at code 0 against 35 to 83 uS from code 0 to code 15. The
+   step cannot grow: with the compression at slow_hot (1.0e-3 in 1/a0) a
+   step of at most 0.48 of gm/500 keeps the chord above 501.2 wherever
+   the cancellation falls, and the step there is already 0.45. Three
+   attempts, each through the trim bench on a scratch copy at the twelve
+   crossings and ss, -40 C, 1.2 V (schematic ppfamp, since none is
+   drawn, its junction areas left as they were; the loop-gain deck reads
+   no phase margin on the schematic amplifier, as on the unchanged one,
+   run BASE_S):
    1. Tap sources that grow with vdd (XUA/XUB 24/6 um, sinks 2 um; run
       ATT1): the output common mode stays within 0.49 to 0.55 V over the
       supply (amplifier alone, scratch), and tt, -40 C, 1.32 V finds
       code 10 (gain 1.999996, chord 557.6). But ss, -40 C at 1.2 and
       1.32 V end at code 0 with no valid reading, five other crossings
-      stop with no small-signal operating point, and the chord falls to 290.7
-      at fast_cold, 350.9 at ff, -40 C, 1.08 V and 402.1 at slow_hot. The
-      sources' turn-on level, vcn plus a PMOS Vsg, moves 0.08 V with the
-      MOS corner, which adds back as much process spread as the supply
-      took away.
+      stop with no small-signal operating point, and the chord falls to
+      290.7 at fast_cold, 350.9 at ff, -40 C, 1.08 V and 402.1 at
+      slow_hot. The sources' turn-on level, vcn plus a PMOS Vsg, moves
+      0.08 V with the MOS corner, which adds back as much process spread
+      as the supply took away.
    2. Trim units in rppd (317 um, +2 % over temperature and 0.92 of
       rsil's corner spread, against rhigh's -25 % and 1.26; run ATT2):
       the spread of g_res at code 0 over the crossings halves (amplifier
-      alone, scratch: 14.8 to 72.9 uS at 1.08 V becomes 25.1 to
-      54.5 uS), but ss, -40 C, 1.32 V still finds no code (chord
-      -551.9), ss, -40 C, 1.2 V ends at code 0, and fast_cold falls to
-      code 0, where the locked rows need a code. Each unit has 6.4 times
-      the area of an rhigh unit, and so of its stub capacitance, which
-      cost settling before (item 8b).
+      alone, scratch: 14.8 to 72.9 uS at 1.08 V becomes 25.1 to 54.5
+      uS), but ss, -40 C, 1.32 V still finds no code (chord -551.9), ss,
+      -40 C, 1.2 V ends at code 0, and fast_cold falls to code 0, where
+      the locked rows need a code. Each unit has 6.4 times the area of
+      an rhigh unit, and so of its stub capacitance, which cost settling
+      before (item 8b).
    3. Both, with the middle arm at 142.4 um to centre them (run ATT3):
       over twenty conditions the amplifier alone (scratch, middle arm
       138.7 um) has g_res at code 0 down to 10.9 uS and at code 15 up to
@@ -222,14 +223,14 @@ CORNER`.
    relative conductance above a fixed 1.08 V) and rppd units, the
    amplifier alone (scratch) holds code 0 above 25.1 uS and code 15
    below -1.6 uS at the twelve crossings; a turn-on level 0.04 V higher
-   at ss and lower at ff leaves 10.4 uS of room, 0.08 V none. So the mend needs a
-   ground-referred level near 1.08 V that holds within about 0.04 V over
-   process and temperature, which MOS thresholds and resistors fed by
-   the bench current do not give (each moves 0.04 to 0.1 V); or a fifth
-   trim bit (item 8i), which the specification's 4-bit trim rules out.
-   Pending (trim_crossings:spec:gain, dc_gain, phase_margin, no_latch);
-   the Datasheet's operating conditions list where the trim finds no
-   code.
+   at ss and lower at ff leaves 10.4 uS of room, 0.08 V none. So the
+   mend needs a ground-referred level near 1.08 V that holds within
+   about 0.04 V over process and temperature, which MOS thresholds and
+   resistors fed by the bench current do not give (each moves 0.04 to
+   0.1 V); or a fifth trim bit (item 8i), which the specification's
+   4-bit trim rules out. Pending (trim_crossings:spec:gain, dc_gain,
+   phase_margin, no_latch); the Datasheet's operating conditions list
+   where the trim finds no code.
 
 ## Switches and common mode (mdac_sw, bias)
 
