@@ -509,10 +509,10 @@ whole 0.25 to 0.95 V at every corner, and the budget stands as read.
    crossings:spec:clkgen_p1e_lead  p1e leads p1 by 0.519 ns at x_ss_cold and 0.534 ns at x_ss_bcs against 0.2 to 0.4 (run CROSS1), the same as slow_cold and slow_hot: gates alone, no passive sets it (budget_clkgen)
    crossings:spec:ppfamp_trim_range  the 16 codes do not span the drift with the passives against the MOS: g_res -34.7 uS at code 0 at x_ff_wcs (over-cancelled at every code), +12.1 uS at code 15 at x_ss_bcs (under-cancelled at every code) (run CROSS1); no unit and middle-arm lengths hold both ends under gm/500; a fifth trim bit does (Design review table, crossing corners)
 
-**Trim over supply and temperature** (signoff/trim_crossings.toml, runs
-TRC1 and TRANGE1): at -40 C, ss MOS from 1.14 V and tt at 1.32 V, code
-0 is over-cancelled and the trim finds no code. Three attempts failed
-(Design failures, item 8j); pending.
+**Trim over supply and temperature**: no code at ss, -40 C from 1.14 V;
+ss, 1.32 V, -40 to 27 C; tt, -40 C, 1.32 V; code 0 over-cancelled (runs
+TRC1, TRANGE1, TRX27). Three attempts failed (Design failures, item
+8j).
 
 Drawn core
 ----------

@@ -87,14 +87,16 @@ The benches drive the stage as follows at every corner.
 | mismatch | fixed seed, 40 samples where a row asks for them |
 
 The trim does not find a code over the whole of these ranges. With slow
-MOS at -40 C and a supply of 1.14 V or more, and with typical MOS at -40
-C and 1.32 V, code 0 is already over-cancelled: the trim stops with the
-range exhausted at its low end, and the gain, open-loop gain, phase
-margin and latch rows have no figure there. This holds at ss, -40 C,
-1.14, 1.2 and 1.32 V (wcs passives) and at tt, -40 C, 1.32 V (runs
-TRANGE1 and TRC1). At the other crossings of 1.08 and 1.32 V, -40 and 85
-C with tt, ss and ff MOS (passives paired with the MOS as in the five
-corners) it finds a code and every trim row is met (run TRANGE1):
+or typical MOS, a high supply and a low temperature, code 0 is already
+over-cancelled: the trim stops with the range exhausted at its low end,
+and the gain, open-loop gain, phase margin and latch rows have no figure
+there. It fails at ss, -40 C from 1.14 V up, at ss, 1.32 V from -40 C to
+at least 27 C, and at tt, -40 C, 1.32 V (runs TRANGE1, TRC1, GRES_X1 and
+TRX27). Where between these conditions the region ends has not been run.
+At the other crossings of 1.08 and 1.32 V, -40 and 85 C with tt, ss and
+ff MOS (passives paired with the MOS as in the five corners) it finds a
+code and every trim row is met (run TRANGE1). Each condition run, the
+row at 27 C from run TRX27:
 
 | MOS, passives | VDD (V) | temperature (C) | code | gain | a0 (V/V) | phase margin (deg) | latch |
 |---|---|---|---|---|---|---|---|
@@ -106,6 +108,7 @@ corners) it finds a code and every trim row is met (run TRANGE1):
 | ss, wcs | 1.14 | -40 | none: code 0 over-cancelled (small-signal a0 -10354, chord +2326) | | | | |
 | ss, wcs | 1.20 | -40 | none: code 0 over-cancelled (chord a0 -1121.0, gain 2.005365) | | | | |
 | ss, wcs | 1.32 | -40 | none: code 0 over-cancelled (chord a0 -294.2, gain 2.022127) | | | | |
+| ss, wcs | 1.32 | 27 | none: code 0 over-cancelled (small-signal a0 -1847.2, chord +7337.9, gain 1.99888) | | | | |
 | ss, wcs | 1.08 | 85 | 12 | 1.984792 | 586.67 | 95.23 | 0 |
 | ss, wcs | 1.32 | 85 | 3 | 1.991548 | 860.16 | 93.79 | 0 |
 | ff, bcs | 1.08 | -40 | 14 | 1.992024 | 981.47 | 95.90 | 0 |
@@ -409,6 +412,11 @@ The runs that made the figures above, with their command and commit.
 - GRES_X1: `signoff sim -j 8 signoff/mdac.toml gres --corner
   typ,slow_cold,fast_cold --at vdd=1.08,1.2,1.32 --at temp=-40,27,85
   --samples 0` on the cells of commit 9e1ec1a (extracted amplifier).
+- TRX27: `signoff sim signoff/mdac.toml trim --corner slow_cold --at
+  vdd=1.32 --at temp=27 --samples 0` on commit bbd82f7 (cells as in
+  CI11), after `make layout`: the trim stops with code 0 over-cancelled
+  (code 0 gain 1.99888, chord a0 +7337.9, small-signal a0 -1847.2; code
+  1 chord a0 -3091.3); 128.5 s.
 - ATT1, ATT2, ATT3: the three attempts of Design failures, item 8j, each
   a scratch copy of commit 9e1ec1a with cells/ppfamp.spice changed as
   that item says: `signoff sim -j 8 --schematic signoff/mdac.toml trim

@@ -168,13 +168,17 @@ CORNER`.
    step 1.13 to 1.35 of gm/500). A fifth trim bit (16 more units, unit
    40 um, arm 145 um) does in a scratch run: codes 3 to 30 of 32, largest
    step 0.81 of gm/500. Pending (crossings:spec:ppfamp_trim_range).
-8j. **No trim code with slow or typical MOS at -40 C and a high supply**
-   (open). The trim bench stops with code 0 already over-cancelled at
-   ss, -40 C, wcs passives, 1.14 V (small-signal a0 -10354), 1.2 V
-   (chord a0 -1121.0) and 1.32 V (chord a0 -294.2, gain 2.022127), and
-   at tt, -40 C, 1.32 V (chord a0 -1055.9); the other ten crossings of
-   1.08 and 1.32 V, -40 and 85 C with tt, ss and ff MOS find codes 2 to
-   14 and meet every trim row (runs TRANGE1 and TRC1). *Cause:* with no
+8j. **No trim code with slow or typical MOS, a high supply and a low
+   temperature** (open). The trim bench stops with code 0 already
+   over-cancelled at ss, -40 C, wcs passives, 1.14 V (small-signal a0
+   -10354), 1.2 V (chord a0 -1121.0) and 1.32 V (chord a0 -294.2, gain
+   2.022127), at tt, -40 C, 1.32 V (chord a0 -1055.9), and at ss, 1.32
+   V, 27 C (small-signal a0 -1847.2, chord +7337.9; run TRX27, where the
+   gres bench of run GRES_X1 also gives g_res -3.62 uS at code 0); the
+   other ten crossings of 1.08 and 1.32 V, -40 and 85 C with tt, ss and
+   ff MOS find codes 2 to 14 and meet every trim row (runs TRANGE1 and
+   TRC1). Where between these conditions the region ends has not been
+   run. *Cause:* with no
    common-mode feedback the output common mode follows vdd (0.496 to
    0.649 V at ss, -40 C), and g_res at code 0 falls 35 to 43 uS from
    1.08 to 1.32 V at every MOS corner and temperature (run GRES_X1): the
