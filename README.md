@@ -13,8 +13,9 @@ The Datasheet (doc/) gives the pins, the operating conditions, every row
 of the specification with its run, the curves and each bench's time.
 Each figure names its run; the sign-offs behind them are runs CI8, CI9
 and CI10, on the extracted core (Datasheet, section 14: Runs). The whole
-.ci/run took 46.3 minutes on 8 cores (run CI11) against the 30 aimed at;
-that stays open in signoff/pending (ci_time).
+.ci/run took 45.3 minutes on 8 cores and 284 CPU-minutes (run CI12)
+against the 30 aimed at; on a 2-core machine that is over two hours, past
+CI's 120-minute limit. It stays open in signoff/pending (ci_time).
 
 ## Block diagram
 

@@ -394,6 +394,13 @@ halves, divider and trim units interleaved:
 
 The runs that made the figures above, with their command and commit.
 
+- CI12: `bash .ci/run` on a clean clone of commit 5936308 with an empty
+  HOME, on 8 cores with nothing else running: `make test` (122 passed),
+  `make layout`, then every configuration: crossings (7 of 12 rows),
+  mdac (17 of 18 rows, settling pending; 1859 s of rows, the three
+  faults caught in 511 s) and trim_crossings (0 of 4 rows, 155 s)
+  SIGNOFF OPEN, mdac_caps and ppfamp SIGNOFF PASS; exit 0, 45 min 18 s
+  in all, 281.5 CPU-minutes of user and 3.0 of system time.
 - CI11: `bash .ci/run` on a clean clone of commit 920c6d9 with an empty
   HOME, on 8 cores with nothing else running: `make test` (122 passed),
   `make layout`, then every configuration: crossings, mdac (17 of 18
@@ -496,7 +503,7 @@ says otherwise.
 | the three faults | 492 s (the model fault reruns the model bench at five corners) | CI10 |
 | crossings configuration | 168 s of spec | CI10 |
 | trim_crossings configuration (two trims) | 138 s of spec | CI11 |
-| the whole .ci/run | 46.3 minutes (CI11), 45.4 (CI10, before trim_crossings), 50.2 (CI9, the sparse solver), against the 30 aimed at (pending, ci_time) | CI11, CI10, CI9 |
+| the whole .ci/run | 45.3 minutes, 284 CPU-minutes (CI12), 46.3 (CI11), 45.4 (CI10, before trim_crossings), 50.2 (CI9, the sparse solver), against the 30 aimed at (pending, ci_time) | CI12, CI11, CI10, CI9 |
 
 The sign-off of signoff/mdac.toml spends 2039 s on its rows and 492 s on
 its faults (CI10; 2214 s and 604 s in CI9 with the sparse solver). Of
